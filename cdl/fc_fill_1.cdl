@@ -1,0 +1,3 @@
+* fc_fill_1: ring continuation, no devices
+.SUBCKT fc_fill_1 VDD VSS
+.ENDS

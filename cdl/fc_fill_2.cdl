@@ -1,0 +1,3 @@
+* fc_fill_2: ring continuation, no devices
+.SUBCKT fc_fill_2 VDD VSS
+.ENDS

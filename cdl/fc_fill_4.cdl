@@ -1,0 +1,3 @@
+* fc_fill_4: ring continuation, no devices
+.SUBCKT fc_fill_4 VDD VSS
+.ENDS

@@ -1,0 +1,3 @@
+* fc_tap_1: ring continuation, no devices
+.SUBCKT fc_tap_1 VDD VSS
+.ENDS

@@ -1,0 +1,35 @@
+"""fc_inv_1: the drive-1 inverter on the ringed template."""
+
+from ..template import Gate, Node, Strip, new_cell, rail_drop
+
+SITES = 4
+
+
+def fc_inv_1(rules):
+    canvas, t = new_cell(rules, "fc_inv_1")
+    width = t.frame(canvas, SITES, islands=[t.track_x(0)])
+    x0 = t.inset
+
+    nmos = Strip(t, "n", x0, [Node("VSS", 2), Gate("A", 0.74, pad=-0.235), Node("Z", 2, side="inner")])
+    pmos = Strip(t, "p", x0, [Node("VDD", 3), Gate("A", 1.12, pad=-0.235), Node("Z", 3, side="inner")])
+    nmos.draw(canvas)
+    pmos.draw(canvas)
+
+    # rails
+    rail_drop(canvas, t, nmos.node("VSS"), "n")
+    rail_drop(canvas, t, pmos.node("VDD"), "p")
+
+    # input strap and output strap
+    a_n, a_p = nmos.gates[0], pmos.gates[0]
+    canvas.wire("Metal1", [(a_n.pad_x, a_n.pad_y), (a_p.pad_x, a_p.pad_y)], 0.16, "A")
+    z_n, z_p = nmos.node("Z"), pmos.node("Z")
+    canvas.wire("Metal1", [(z_n.x, z_n.metal[0] + 0.08), (z_p.x, z_p.metal[1] - 0.08)], 0.16, "Z")
+
+    canvas.port("A", t.track_x(1), t.track_y(6))
+    canvas.port("Z", t.track_x(2), t.track_y(6))
+    canvas.port("VDD", t.track_x(0), t.height)
+    canvas.port("VSS", t.track_x(0), 0)
+    return canvas
+
+
+CELLS = {"fc_inv_1": fc_inv_1}

@@ -1,0 +1,291 @@
+"""The fc_site row template: rails, guard rings, wells, implants and device strips.
+
+Every cell is a frame of whole sites with its own ptap ring round the NMOS band
+and ntap ring round the PMOS band. Side and outer ring segments are centred on
+the cell edges, so abutted cells draw one shared segment. Devices sit in one
+row per band; a strip is a chain of diffusion nodes and gates drawn left to
+right, and returns the places that the cell script wires with Metal1.
+"""
+
+from dataclasses import dataclass, field
+
+from .draw import Canvas
+from .rules import RuleError
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+class Template:
+    def __init__(self, rules):
+        self.rules = rules
+        r = rules
+        self.site = r["site_width"]
+        self.height = r["height"]
+        self.ring = r["ring.width"]
+        self.gap = r["ring.gap"]
+        self.pad = r["Cnt.a"] + 2 * r["Cnt.d"]
+        self.pad_gap = max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"])
+
+        # vertical bands, from the VSS rail centre up
+        half = self.ring / 2
+        self.nmos_bottom = snap(half + self.gap)
+        self.nmos_top = snap(self.nmos_bottom + r["nmos_width"])
+        self.npad = snap(self.nmos_top + self.pad_gap + self.pad / 2)
+        self.ptap_bottom = snap(max(self.nmos_top + 2 * self.pad_gap + self.pad, self.nmos_top + self.gap))
+        self.ptap_top = snap(self.ptap_bottom + self.ring)
+        self.nwell_edge = snap(self.ptap_top + r["NW.f"])
+        self.ntap_bottom = snap(self.nwell_edge + r["NW.e"])
+        self.ntap_top = snap(self.ntap_bottom + self.ring)
+        self.ppad = snap(self.ntap_top + self.pad_gap + self.pad / 2)
+        self.pmos_bottom = snap(max(self.ntap_top + 2 * self.pad_gap + self.pad, self.ntap_top + self.gap))
+        self.pmos_top = snap(self.height - half - self.gap)
+        self.nwell_top = snap(self.height + half + r["NW.e"])
+        self.inset = snap(half + self.gap)
+        if self.pmos_top - self.pmos_bottom < r["Act.a"]:
+            raise RuleError("the template leaves no PMOS band")
+
+    # placement grid of pins
+    def track_x(self, k):
+        return snap(self.rules["metal2_offset"] + k * self.rules["metal2_pitch"])
+
+    def track_y(self, k):
+        return snap(k * self.rules["metal1_pitch"])
+
+    def width(self, sites):
+        return snap(sites * self.site)
+
+    def frame(self, canvas, sites, solid=False, islands=()):
+        """Rails, both rings, wells, implants and the boundary of a cell."""
+        r = self.rules
+        width = self.width(sites)
+        half = self.ring / 2
+        enclose = r["pSD.c1"]
+        rail = r["rail_width"] / 2
+
+        canvas.box("prBoundary", 0, 0, width, self.height)
+        canvas.box("Metal1", 0, -rail, width, rail, "VSS")
+        canvas.box("Metal1", 0, self.height - rail, width, self.height + rail, "VDD")
+
+        # ptap ring in the substrate and ntap ring in the NWell
+        for bottom, top in ((-half, self.ptap_top), (self.ntap_bottom, self.height + half)):
+            canvas.box("Activ", -half, bottom, width + half, bottom + self.ring)
+            canvas.box("Activ", -half, top - self.ring, width + half, top)
+            if solid:
+                canvas.box("Activ", -half, bottom, width + half, top)
+            else:
+                canvas.box("Activ", -half, bottom, half, top)
+                canvas.box("Activ", width - half, bottom, width + half, top)
+
+        low, high = -half - enclose, self.ptap_top + enclose
+        canvas.box("pSD", -half - enclose, low, width + half + enclose, -half + self.ring + enclose)
+        canvas.box("pSD", -half - enclose, self.ptap_bottom - enclose, width + half + enclose, high)
+        if solid:
+            canvas.box("pSD", -half - enclose, low, width + half + enclose, high)
+        else:
+            canvas.box("pSD", -half - enclose, low, half + enclose, high)
+            canvas.box("pSD", width - half - enclose, low, width + half + enclose, high)
+        if not solid:
+            canvas.box("pSD", self.inset - r["pSD.i"], self.pmos_bottom - r["pSD.i"],
+                       width - self.inset + r["pSD.i"], self.pmos_top + r["pSD.i"])
+
+        well = half + r["NW.e"]
+        canvas.box("NWell", -well, self.nwell_edge, width + well, self.nwell_top)
+
+        # outer segments are contacted under the rails at every site
+        for k in range(sites):
+            x = self.track_x(k)
+            canvas.contact(x, 0)
+            canvas.contact(x, self.height)
+
+        for x in islands:
+            self.island(canvas, x)
+        return width
+
+    def island(self, canvas, x):
+        """Contacts on both inner ring segments, each under a Metal1 island."""
+        r = self.rules
+        w, h = r["island_width"] / 2, r["island_height"] / 2
+        for y, net in (((self.ptap_bottom + self.ptap_top) / 2, "VSS"),
+                       ((self.ntap_bottom + self.ntap_top) / 2, "VDD")):
+            y = snap(y)
+            canvas.contact(x, y)
+            canvas.box("Metal1", x - w, y - h, x + w, y + h, f"{net}.island")
+
+    def inner_island_limit(self):
+        return self.rules["inner_contact_pitch"]
+
+
+@dataclass
+class Node:
+    net: str
+    contacts: int = 0
+    length: float = 0.0
+    side: str = "rail"
+    x: float = 0.0
+    left: float = 0.0
+    right: float = 0.0
+    cuts: list = field(default_factory=list)
+    metal: tuple = ()
+
+
+@dataclass
+class Gate:
+    net: str
+    w: float
+    pad: float = 0.0
+    l: float = 0.13
+    x: float = 0.0
+    pad_x: float = 0.0
+    pad_y: float = 0.0
+
+
+class Strip:
+    """One chain of devices of one type, sharing diffusion between gates."""
+
+    def __init__(self, template, kind, x0, items):
+        if kind not in ("n", "p"):
+            raise RuleError(f"strip kind {kind!r} is neither n nor p")
+        if len(items) < 3 or len(items) % 2 == 0:
+            raise RuleError("a strip runs node, gate, node, ... node")
+        for k, item in enumerate(items):
+            want = Node if k % 2 == 0 else Gate
+            if not isinstance(item, want):
+                raise RuleError(f"strip item {k} should be a {want.__name__}")
+        self.t = template
+        self.kind = kind
+        self.items = items
+        self.nodes = items[0::2]
+        self.gates = items[1::2]
+        self._place(x0)
+
+    def _place(self, x0):
+        r = self.t.rules
+        cursor = x0
+        last = len(self.items) - 1
+        for k, item in enumerate(self.items):
+            if isinstance(item, Gate):
+                if item.l < r["Gat.a"] or item.w < r["Act.a"]:
+                    raise RuleError(f"gate {item.net} is {item.w}/{item.l}, under Act.a or Gat.a")
+                item.x = snap(cursor + item.l / 2)
+                cursor = snap(cursor + item.l)
+                continue
+            end = k in (0, last)
+            if item.contacts:
+                least = r["Cnt.a"] + r["Cnt.f"] + (r["Cnt.c"] if end else r["Cnt.f"])
+            elif end:
+                raise RuleError(f"end node {item.net} of a strip must be contacted")
+            else:
+                least = r["Gat.b"]
+            length = snap(max(item.length, least))
+            item.left, item.right = cursor, snap(cursor + length)
+            if item.contacts:
+                if k == 0:
+                    item.x = snap(item.right - r["Cnt.f"] - r["Cnt.a"] / 2)
+                elif k == last:
+                    item.x = snap(item.left + r["Cnt.f"] + r["Cnt.a"] / 2)
+                else:
+                    item.x = snap((item.left + item.right) / 2)
+            else:
+                item.x = snap((item.left + item.right) / 2)
+            cursor = item.right
+        self.left = self.items[0].left
+        self.right = self.items[-1].right
+        for gate in self.gates:
+            gate.pad_x = snap(gate.x + gate.pad)
+            gate.pad_y = self.t.npad if self.kind == "n" else self.t.ppad
+
+    def _span(self, w):
+        if self.kind == "n":
+            return self.t.nmos_bottom, snap(self.t.nmos_bottom + w)
+        return snap(self.t.pmos_top - w), self.t.pmos_top
+
+    def draw(self, canvas):
+        r = self.t.rules
+        if self.kind == "n" and self.gates and max(g.w for g in self.gates) > r["nmos_width"] + 1e-9:
+            raise RuleError("an NMOS is wider than the band")
+        if self.kind == "p" and max(g.w for g in self.gates) > self.t.pmos_top - self.t.pmos_bottom + 1e-9:
+            raise RuleError("a PMOS is wider than the band")
+
+        for k, item in enumerate(self.items):
+            if isinstance(item, Gate):
+                low, high = self._span(item.w)
+                canvas.box("Activ", self.items[k - 1].left, low, self.items[k + 1].right, high)
+            else:
+                near = [self.items[j].w for j in (k - 1, k + 1) if 0 <= j < len(self.items)]
+                low, high = self._span(max(near))
+                canvas.box("Activ", item.left, low, item.right, high)
+                self._cut(canvas, item, low, high)
+
+        half = self.t.pad / 2
+        for gate in self.gates:
+            low, high = self._span(gate.w)
+            if self.kind == "n":
+                canvas.box("GatPoly", gate.x - gate.l / 2, low - r["Gat.c"], gate.x + gate.l / 2, gate.pad_y)
+            else:
+                canvas.box("GatPoly", gate.x - gate.l / 2, gate.pad_y, gate.x + gate.l / 2, high + r["Gat.c"])
+            canvas.box("GatPoly", gate.pad_x - half, gate.pad_y - half, gate.pad_x + half, gate.pad_y + half)
+            if abs(gate.pad) > half:
+                side = 1 if gate.pad > 0 else -1
+                canvas.box("GatPoly", gate.x - side * gate.l / 2, gate.pad_y - half,
+                           gate.pad_x, gate.pad_y + half)
+            canvas.contact(gate.pad_x, gate.pad_y)
+            cap = r["M1.c1"] + r["Cnt.a"] / 2
+            canvas.box("Metal1", gate.pad_x - r["Cnt.a"] / 2, gate.pad_y - cap,
+                       gate.pad_x + r["Cnt.a"] / 2, gate.pad_y + cap, gate.net)
+        self._check_poly()
+
+    def _cut(self, canvas, node, low, high):
+        """A column of contacts on a node, packed from its rail or inner side."""
+        if not node.contacts:
+            return
+        r = self.t.rules
+        size, space, enclose = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
+        room = int((high - low - 2 * enclose + space) // (size + space) + 1e-9)
+        if node.contacts > room:
+            raise RuleError(f"node {node.net} holds {room} contacts, not {node.contacts}")
+        from_top = (self.kind == "p") == (node.side == "rail")
+        ys = []
+        for k in range(node.contacts):
+            step = enclose + size / 2 + k * (size + space)
+            ys.append(snap(high - step if from_top else low + step))
+        node.cuts = sorted(ys)
+        for y in node.cuts:
+            canvas.contact(node.x, y)
+        cap = r["M1.c1"] + size / 2
+        node.metal = (node.cuts[0] - cap, node.cuts[-1] + cap)
+        canvas.box("Metal1", node.x - size / 2, node.metal[0], node.x + size / 2, node.metal[1], node.net)
+
+    def _check_poly(self):
+        """Pads against neighbouring pads and gate lines, by Gat.b."""
+        r = self.t.rules
+        half = self.t.pad / 2
+        shapes = []
+        for gate in self.gates:
+            left = min(gate.pad_x - half, gate.x - gate.l / 2)
+            right = max(gate.pad_x + half, gate.x + gate.l / 2)
+            shapes.append((left, right, gate))
+        for (a_left, a_right, a), (b_left, b_right, b) in zip(shapes, shapes[1:]):
+            if b_left - a_right < r["Gat.b"] - 1e-9:
+                raise RuleError(f"pads of gates {a.net} and {b.net} are {b_left - a_right:.3f} um apart, "
+                                f"under Gat.b")
+
+    def node(self, net):
+        found = [n for n in self.nodes if n.net == net]
+        if len(found) != 1:
+            raise RuleError(f"strip has {len(found)} nodes named {net}")
+        return found[0]
+
+
+def rail_drop(canvas, template, node, kind):
+    """Metal1 from a node's contacts to its rail."""
+    half = template.rules["Cnt.a"] / 2
+    if kind == "n":
+        canvas.box("Metal1", node.x - half, 0, node.x + half, node.metal[1], "VSS")
+    else:
+        canvas.box("Metal1", node.x - half, node.metal[0], node.x + half, template.height, "VDD")
+
+
+def new_cell(rules, name):
+    return Canvas(rules, name), Template(rules)
