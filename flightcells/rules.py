@@ -92,7 +92,7 @@ def kit_values(pdk_root=None):
         raw = json.loads(path.read_text())["drc_rules"]
     except (OSError, ValueError, KeyError) as error:
         raise RuleError(f"can't read the kit's rule values from {path}: {error}") from None
-    values = {key.replace("_", ".", 1): value for key, value in raw.items()}
+    values = {key.replace("_", ".", 1): value for key, value in raw.items() if "_" in key}
 
     for name in KIT_TABLES:
         path = Path(root) / KIT / name
@@ -100,6 +100,7 @@ def kit_values(pdk_root=None):
             lines = path.read_text().splitlines()
         except OSError as error:
             raise RuleError(f"can't read the kit's rule table {path}: {error}") from None
+        found = 0
         for line in lines:
             cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
             if len(cells) < 3:
@@ -109,6 +110,9 @@ def kit_values(pdk_root=None):
             except (ValueError, IndexError):
                 continue
             values.setdefault(cells[0], value)
+            found += 1
+        if not found:
+            raise RuleError(f"the kit's rule table {path} holds no rule with a value")
     return values
 
 
@@ -121,6 +125,8 @@ def parse(text, reference):
     for section in SECTIONS:
         if section not in data:
             raise RuleError(f"rule table has no [{section}] section")
+        if not isinstance(data[section], dict):
+            raise RuleError(f"[{section}] is not a table")
     extra = set(data) - set(SECTIONS)
     if extra:
         raise RuleError(f"rule table has unknown sections {sorted(extra)}")
@@ -133,7 +139,7 @@ def parse(text, reference):
     for name, pair in data["layers"].items():
         if name not in KNOWN_LAYERS:
             raise RuleError(f"unknown layer {name!r}")
-        if list(pair) != list(KNOWN_LAYERS[name]):
+        if not isinstance(pair, list) or list(pair) != list(KNOWN_LAYERS[name]):
             raise RuleError(f"layer {name} is {pair}, the kit has {list(KNOWN_LAYERS[name])}")
         layers[name] = tuple(pair)
     missing = set(KNOWN_LAYERS) - set(layers)

@@ -23,7 +23,7 @@ class SimulationError(AssertionError):
     pass
 
 
-def testbench(cells):
+def bench(cells):
     lines = ["`timescale 1ns/1ps", "module bench;"]
     for number, cell in enumerate(cells):
         lines.append(f"    reg [{len(cell.inputs) - 1}:0] in{number};")
@@ -95,7 +95,7 @@ def simulate(model, cells, folder):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise SimulationError("iverilog or vvp is not on PATH")
     (folder / "model.v").write_text(model)
-    (folder / "bench.v").write_text(testbench(cells))
+    (folder / "bench.v").write_text(bench(cells))
     compiled = subprocess.run(
         ["iverilog", "-o", str(folder / "bench.vvp"), str(folder / "model.v"), str(folder / "bench.v")],
         capture_output=True, text=True)
