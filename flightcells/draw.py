@@ -85,20 +85,82 @@ class Canvas:
         trans = db.Trans(self.units(x), self.units(y))
         self.cell.shapes(self._index(layer)).insert(db.Text(text, trans))
 
+    def clearance(self, box, net, width):
+        """Least distance from a box to Metal1 of other nets and to the cell sides.
+
+        A side counts at twice the distance, because the neighbour's Metal1
+        keeps the other half of the space.
+        """
+        least = 2 * min(box.left, width - box.right)
+        for shape, owner in self.metal:
+            if owner == net:
+                continue
+            dx = max(shape.left - box.right, box.left - shape.right, 0)
+            dy = max(shape.bottom - box.top, box.bottom - shape.top, 0)
+            least = min(least, (dx * dx + dy * dy) ** 0.5)
+        return least * DBU
+
+    def landing(self, net, points, width, size=(0.21, 0.29)):
+        """A via landing for a pin at the first cross point that fits.
+
+        Each point is a (x, y) cross point of the routing grid. The pad is
+        joined to the net's own Metal1 by a bar at the pad's height; the pad
+        and bar must clear other nets by M1.b and the cell sides by half of it.
+        """
+        space = self.rules["M1.b"]
+        half_x, half_y = size[0] / 2, size[1] / 2
+        own = [shape for shape, owner in self.metal if owner == net]
+        edge = self.units(width)
+        for x, y in points:
+            pad = db.Box(self.units(x - half_x), self.units(y - half_y),
+                         self.units(x + half_x), self.units(y + half_y))
+            pieces = [pad]
+            if not any(shape.touches(pad) for shape in own):
+                reach = [shape for shape in own
+                         if shape.bottom <= pad.bottom and shape.top >= pad.top]
+                if not reach:
+                    continue
+                nearest = min(reach, key=lambda s: min(abs(s.left - pad.right), abs(pad.left - s.right)))
+                if nearest.right < pad.left:
+                    left, right = nearest.right, pad.left
+                else:
+                    left, right = pad.right, nearest.left
+                pieces.append(db.Box(left, pad.bottom, right, pad.top))
+            if all(self.clearance(piece, net, edge) >= space - 1e-9 for piece in pieces):
+                for piece in pieces:
+                    self.cell.shapes(self._index("Metal1")).insert(piece)
+                    self.metal.append((piece, net))
+                self.port(net, x, y)
+                return x, y
+        raise RuleError(f"{self.name}: no cross point takes a landing for {net}")
+
     def port(self, net, x, y):
         """Mark every Metal1 box of a net as pin and label it at (x, y)."""
         self.ports[net] = (x, y)
 
     def finish(self):
+        """Pin shapes on the Metal1 piece that holds each port's label.
+
+        Other pieces of a port's net, joined to it only through poly, stay
+        plain Metal1 and so become obstructions in the LEF.
+        """
         pin = self._index("Metal1.pin")
         for net, (x, y) in self.ports.items():
             boxes = [shape for shape, owner in self.metal if owner == net]
             if not boxes:
                 raise RuleError(f"{self.name}: port {net} has no Metal1")
             point = db.Point(self.units(x), self.units(y))
-            if not any(box.contains(point) for box in boxes):
+            piece = [box for box in boxes if box.contains(point)]
+            if not piece:
                 raise RuleError(f"{self.name}: label of {net} at ({x}, {y}) is off its Metal1")
-            for box in boxes:
+            grown = True
+            while grown:
+                grown = False
+                for box in boxes:
+                    if box not in piece and any(box.touches(other) for other in piece):
+                        piece.append(box)
+                        grown = True
+            for box in piece:
                 self.cell.shapes(pin).insert(box)
             self.label("Metal1.label", net, x, y)
 

@@ -28,21 +28,39 @@ class Template:
         self.pad = r["Cnt.a"] + 2 * r["Cnt.d"]
         self.pad_gap = max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"])
 
-        # vertical bands, from the VSS rail centre up
+        # vertical bands, from the VSS rail centre up; each band has two
+        # rows of gate pads, so that a row-2 poly bar can pass over gates
+        # whose pads sit in row 1
         half = self.ring / 2
+        step = self.pad + r["Gat.b"]
         self.nmos_bottom = snap(half + self.gap)
         self.nmos_top = snap(self.nmos_bottom + r["nmos_width"])
-        self.npad = snap(self.nmos_top + self.pad_gap + self.pad / 2)
-        self.ptap_bottom = snap(max(self.nmos_top + 2 * self.pad_gap + self.pad, self.nmos_top + self.gap))
+        self.npad = (snap(self.nmos_top + self.pad_gap + self.pad / 2),
+                     snap(self.nmos_top + self.pad_gap + self.pad / 2 + step))
+        self.ptap_bottom = snap(max(self.npad[1] + self.pad / 2 + self.pad_gap, self.nmos_top + self.gap))
         self.ptap_top = snap(self.ptap_bottom + self.ring)
         self.nwell_edge = snap(self.ptap_top + r["NW.f"])
         self.ntap_bottom = snap(self.nwell_edge + r["NW.e"])
         self.ntap_top = snap(self.ntap_bottom + self.ring)
-        self.ppad = snap(self.ntap_top + self.pad_gap + self.pad / 2)
-        self.pmos_bottom = snap(max(self.ntap_top + 2 * self.pad_gap + self.pad, self.ntap_top + self.gap))
         self.pmos_top = snap(self.height - half - self.gap)
+        row2 = snap(self.ntap_top + self.pad_gap + self.pad / 2)
+        self.ppad = (snap(row2 + step), row2)
+        self.pmos_bottom = snap(max(self.ppad[0] + self.pad / 2 + self.pad_gap, self.ntap_top + self.gap))
         self.nwell_top = snap(self.height + half + r["NW.e"])
         self.inset = snap(half + self.gap)
+
+        # Metal1 routing levels: one track inside each band, under the
+        # row-1 pads (NMOS) or over the signal contacts (PMOS), and three
+        # channel tracks between the row-2 pads; poly crosses under in the
+        # NWell gap between the inner rings
+        wire = r["M1.a"]
+        cut = r["Cnt.a"] + 2 * r["M1.c1"]
+        self.track_n = snap(self.nmos_bottom + r["Cnt.c"] + cut - r["M1.c1"] + r["M1.b"] + wire / 2)
+        self.track_p = snap(self.pmos_bottom + r["Cnt.c"] + cut - r["M1.c1"] + r["M1.b"] + wire / 2)
+        low = self.npad[1] + r["Cnt.a"] / 2 + r["M1.c1"] + r["M1.b"] + wire / 2
+        high = self.ppad[1] - r["Cnt.a"] / 2 - r["M1.c1"] - r["M1.b"] - wire / 2
+        self.channel = (snap(low), snap((low + high) / 2), snap(high))
+        self.cross = snap((self.ptap_top + self.ntap_bottom) / 2)
         if self.pmos_top - self.pmos_bottom < r["Act.a"]:
             raise RuleError("the template leaves no PMOS band")
 
@@ -113,8 +131,28 @@ class Template:
             canvas.contact(x, y)
             canvas.box("Metal1", x - w, y - h, x + w, y + h, f"{net}.island")
 
-    def inner_island_limit(self):
-        return self.rules["inner_contact_pitch"]
+    def pins(self, canvas, nets, sites):
+        """Via landings for signal pins on free cross points of the grid."""
+        width = self.width(sites)
+        rows = [self.track_y(k) for k in range(2, round(self.height / self.rules["metal1_pitch"]) - 1)]
+        rows.sort(key=lambda y: abs(y - self.cross))
+        columns = [self.track_x(k) for k in range(sites)]
+        for net in nets:
+            own = [box for box, owner in canvas.metal if owner == net]
+            if not own:
+                raise RuleError(f"{canvas.name}: pin {net} has no Metal1")
+
+            def reach(point):
+                x, y = point
+                gaps = []
+                for box in own:
+                    dx = max(box.left * 0.001 - x, x - box.right * 0.001, 0)
+                    dy = max(box.bottom * 0.001 - y, y - box.top * 0.001, 0)
+                    gaps.append(dx + 4 * dy)
+                return min(gaps)
+
+            points = sorted(((x, y) for y in rows for x in columns), key=lambda p: (round(reach(p), 3), abs(p[1] - self.cross)))
+            canvas.landing(net, [p for p in points if reach(p) < 0.6], width)
 
 
 @dataclass
@@ -135,6 +173,8 @@ class Gate:
     net: str
     w: float
     pad: float = 0.0
+    row: int = 1
+    bar: str = ""
     l: float = 0.13
     x: float = 0.0
     pad_x: float = 0.0
@@ -144,7 +184,7 @@ class Gate:
 class Strip:
     """One chain of devices of one type, sharing diffusion between gates."""
 
-    def __init__(self, template, kind, x0, items):
+    def __init__(self, template, kind, x0, items, bars=None):
         if kind not in ("n", "p"):
             raise RuleError(f"strip kind {kind!r} is neither n nor p")
         if len(items) < 3 or len(items) % 2 == 0:
@@ -158,6 +198,14 @@ class Strip:
         self.items = items
         self.nodes = items[0::2]
         self.gates = items[1::2]
+        self.bars = dict(bars or {})
+        for name in {g.bar for g in self.gates if g.bar}:
+            if name not in self.bars:
+                raise RuleError(f"bar {name} has no contact place")
+            rows = {g.row for g in self.gates if g.bar == name}
+            nets = {g.net for g in self.gates if g.bar == name}
+            if len(rows) != 1 or len(nets) != 1:
+                raise RuleError(f"bar {name} joins gates of several rows or nets")
         self._place(x0)
 
     def _place(self, x0):
@@ -192,9 +240,12 @@ class Strip:
             cursor = item.right
         self.left = self.items[0].left
         self.right = self.items[-1].right
+        rows = self.t.npad if self.kind == "n" else self.t.ppad
         for gate in self.gates:
+            if gate.row not in (1, 2):
+                raise RuleError(f"gate {gate.net}: pad row {gate.row} is neither 1 nor 2")
             gate.pad_x = snap(gate.x + gate.pad)
-            gate.pad_y = self.t.npad if self.kind == "n" else self.t.ppad
+            gate.pad_y = rows[gate.row - 1]
 
     def _span(self, w):
         if self.kind == "n":
@@ -208,33 +259,75 @@ class Strip:
         if self.kind == "p" and max(g.w for g in self.gates) > self.t.pmos_top - self.t.pmos_bottom + 1e-9:
             raise RuleError("a PMOS is wider than the band")
 
+        # a node takes the narrower width of its two gates; the wider gate
+        # carries its own width Act.c into the node, and the step must
+        # still clear the narrower gate by Gat.d
+        last = len(self.items) - 1
+        reach = r["Act.c"]
         for k, item in enumerate(self.items):
             if isinstance(item, Gate):
-                low, high = self._span(item.w)
-                canvas.box("Activ", self.items[k - 1].left, low, self.items[k + 1].right, high)
-            else:
-                near = [self.items[j].w for j in (k - 1, k + 1) if 0 <= j < len(self.items)]
-                low, high = self._span(max(near))
-                canvas.box("Activ", item.left, low, item.right, high)
-                self._cut(canvas, item, low, high)
+                continue
+            near = [self.items[j] for j in (k - 1, k + 1) if 0 <= j <= last]
+            widths = {round(g.w, 6) for g in near}
+            if len(widths) > 1 and item.right - item.left < reach + r["Gat.d"] - 1e-9:
+                raise RuleError(f"node {item.net} between gates of widths {sorted(widths)} is "
+                                f"shorter than Act.c plus Gat.d")
+            low, high = self._span(min(g.w for g in near))
+            canvas.box("Activ", item.left, low, item.right, high)
+            self._cut(canvas, item, low, high)
+        for k, item in enumerate(self.items):
+            if not isinstance(item, Gate):
+                continue
+            left, right = self.items[k - 1], self.items[k + 1]
+            x1 = left.left if k - 1 == 0 else max(left.left, snap(left.right - reach))
+            x2 = right.right if k + 1 == last else min(right.right, snap(right.left + reach))
+            low, high = self._span(item.w)
+            canvas.box("Activ", x1, low, x2, high)
 
         half = self.t.pad / 2
+        cap = r["M1.c1"] + r["Cnt.a"] / 2
         for gate in self.gates:
-            low, high = self._span(gate.w)
-            if self.kind == "n":
-                canvas.box("GatPoly", gate.x - gate.l / 2, low - r["Gat.c"], gate.x + gate.l / 2, gate.pad_y)
-            else:
-                canvas.box("GatPoly", gate.x - gate.l / 2, gate.pad_y, gate.x + gate.l / 2, high + r["Gat.c"])
-            canvas.box("GatPoly", gate.pad_x - half, gate.pad_y - half, gate.pad_x + half, gate.pad_y + half)
-            if abs(gate.pad) > half:
-                side = 1 if gate.pad > 0 else -1
-                canvas.box("GatPoly", gate.x - side * gate.l / 2, gate.pad_y - half,
-                           gate.pad_x, gate.pad_y + half)
-            canvas.contact(gate.pad_x, gate.pad_y)
-            cap = r["M1.c1"] + r["Cnt.a"] / 2
-            canvas.box("Metal1", gate.pad_x - r["Cnt.a"] / 2, gate.pad_y - cap,
-                       gate.pad_x + r["Cnt.a"] / 2, gate.pad_y + cap, gate.net)
+            for box in self._poly(gate):
+                canvas.box("GatPoly", *box)
+            if not gate.bar:
+                self._pad_contact(canvas, gate.pad_x, gate.pad_y, gate.net)
+        for name, x in self.bars.items():
+            members = [g for g in self.gates if g.bar == name]
+            left, y, right, _ = self._bar_box(name)
+            canvas.box("GatPoly", left, y, right, y + self.t.pad)
+            y = members[0].pad_y
+            self._pad_contact(canvas, x, y, members[0].net)
         self._check_poly()
+
+    def _bar_box(self, name):
+        """A bar reaches from its first pad to its last, and to its contact."""
+        half = self.t.pad / 2
+        members = [g for g in self.gates if g.bar == name]
+        xs = [g.pad_x for g in members] + [self.bars[name]]
+        y = members[0].pad_y
+        return (snap(min(xs) - half), snap(y - half), snap(max(xs) + half), snap(y + half))
+
+    def _pad_contact(self, canvas, x, y, net):
+        r = self.t.rules
+        cap = r["M1.c1"] + r["Cnt.a"] / 2
+        canvas.contact(x, y)
+        canvas.box("Metal1", x - r["Cnt.a"] / 2, y - cap, x + r["Cnt.a"] / 2, y + cap, net)
+
+    def _poly(self, gate):
+        """The boxes of one gate's poly: line, pad and the joint between."""
+        r = self.t.rules
+        half = self.t.pad / 2
+        low, high = self._span(gate.w)
+        boxes = []
+        if self.kind == "n":
+            boxes.append((gate.x - gate.l / 2, low - r["Gat.c"], gate.x + gate.l / 2, gate.pad_y))
+        else:
+            boxes.append((gate.x - gate.l / 2, gate.pad_y, gate.x + gate.l / 2, high + r["Gat.c"]))
+        boxes.append((gate.pad_x - half, gate.pad_y - half, gate.pad_x + half, gate.pad_y + half))
+        if abs(gate.pad) > half:
+            side = 1 if gate.pad > 0 else -1
+            boxes.append((gate.x - side * gate.l / 2, gate.pad_y - half, gate.pad_x, gate.pad_y + half))
+        return boxes
 
     def _cut(self, canvas, node, low, high):
         """A column of contacts on a node, packed from its rail or inner side."""
@@ -242,7 +335,7 @@ class Strip:
             return
         r = self.t.rules
         size, space, enclose = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
-        room = int((high - low - 2 * enclose + space) // (size + space) + 1e-9)
+        room = int((high - low - 2 * enclose + space) / (size + space) + 1e-9)
         if node.contacts > room:
             raise RuleError(f"node {node.net} holds {room} contacts, not {node.contacts}")
         from_top = (self.kind == "p") == (node.side == "rail")
@@ -258,18 +351,24 @@ class Strip:
         canvas.box("Metal1", node.x - size / 2, node.metal[0], node.x + size / 2, node.metal[1], node.net)
 
     def _check_poly(self):
-        """Pads against neighbouring pads and gate lines, by Gat.b."""
+        """Poly of different gates, bars apart, against Gat.b."""
         r = self.t.rules
+        shapes = [(g, self._poly(g)) for g in self.gates]
         half = self.t.pad / 2
-        shapes = []
-        for gate in self.gates:
-            left = min(gate.pad_x - half, gate.x - gate.l / 2)
-            right = max(gate.pad_x + half, gate.x + gate.l / 2)
-            shapes.append((left, right, gate))
-        for (a_left, a_right, a), (b_left, b_right, b) in zip(shapes, shapes[1:]):
-            if b_left - a_right < r["Gat.b"] - 1e-9:
-                raise RuleError(f"pads of gates {a.net} and {b.net} are {b_left - a_right:.3f} um apart, "
-                                f"under Gat.b")
+        for name in self.bars:
+            members = [g for g in self.gates if g.bar == name]
+            shapes.append((members[0], [self._bar_box(name)]))
+        for i, (a, boxes_a) in enumerate(shapes):
+            for b, boxes_b in shapes[i + 1:]:
+                if a is b or (a.bar and a.bar == b.bar):
+                    continue
+                for box_a in boxes_a:
+                    for box_b in boxes_b:
+                        dx = max(box_b[0] - box_a[2], box_a[0] - box_b[2], 0)
+                        dy = max(box_b[1] - box_a[3], box_a[1] - box_b[3], 0)
+                        if (dx * dx + dy * dy) ** 0.5 < r["Gat.b"] - 1e-9:
+                            raise RuleError(f"poly of gates {a.net} at {a.x} and {b.net} at {b.x} "
+                                            f"is closer than Gat.b")
 
     def node(self, net):
         found = [n for n in self.nodes if n.net == net]
@@ -285,6 +384,29 @@ def rail_drop(canvas, template, node, kind):
         canvas.box("Metal1", node.x - half, 0, node.x + half, node.metal[1], "VSS")
     else:
         canvas.box("Metal1", node.x - half, node.metal[0], node.x + half, template.height, "VDD")
+
+
+def vertical(canvas, net, x, y1, y2, width=0.16):
+    canvas.box("Metal1", snap(x - width / 2), min(y1, y2), snap(x + width / 2), max(y1, y2), net)
+
+
+def horizontal(canvas, net, y, x1, x2, width=0.16):
+    canvas.box("Metal1", min(x1, x2) - width / 2, snap(y - width / 2), max(x1, x2) + width / 2,
+               snap(y + width / 2), net)
+
+
+def crossunder(canvas, template, net, x1, x2):
+    """A poly wire in the NWell gap, contacted to Metal1 at both ends."""
+    r = template.rules
+    y = template.cross
+    half = template.pad / 2
+    canvas.box("GatPoly", min(x1, x2) - half, y - r["Gat.a"] / 2 - 0.015, max(x1, x2) + half,
+               y + r["Gat.a"] / 2 + 0.015)
+    cap = r["M1.c1"] + r["Cnt.a"] / 2
+    for x in (x1, x2):
+        canvas.box("GatPoly", x - half, y - half, x + half, y + half)
+        canvas.contact(x, y)
+        canvas.box("Metal1", x - r["Cnt.a"] / 2, y - cap, x + r["Cnt.a"] / 2, y + cap, net)
 
 
 def new_cell(rules, name):

@@ -80,11 +80,13 @@ GATES = {
 # output drivers match the kit's drive-1 cells and are not swept
 FIXED = {"out_n": 0.74, "out_p": 1.12}
 
+# The reset NMOS is long and weak on purpose. A partial DATA right after NULL
+# pulls N2 down through it, and the delay lets the feedback PMOS lift N1 first.
 CHOSEN = {
-    "proposed": {"set_n": 0.74, "reset_p": 1.12, "reset_n": 0.42,
-                 "fb_p": 0.42, "fb_n": 0.42, **FIXED},
+    "proposed": {"set_n": 0.74, "reset_p": 1.12, "reset_n": (0.15, 0.50),
+                 "fb_p": 0.42, "fb_n": 0.15, **FIXED},
     "static": {"set_n": 0.74, "reset_p": 1.12, "hold0_p": 0.42, "hold0_z": 0.42,
-               "hold1_n": 0.42, "hold1_z": 0.42, **FIXED},
+               "hold1_n": 0.15, "hold1_z": 0.15, **FIXED},
 }
 
 
@@ -94,11 +96,12 @@ class CheckFailed(Exception):
 
 # netlists
 
-def device_line(name, drain, gate, source, bulk, kind, width):
+def device_line(name, drain, gate, source, bulk, kind, size):
+    width, length = size if isinstance(size, tuple) else (size, LENGTH)
     model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
     area = width * 0.34e-12
     perimeter = 2 * (width + 0.34) * 1e-6
-    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:.2f}u l={LENGTH:.2f}u ng=1 "
+    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width:.2f}u l={length:.2f}u ng=1 "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} m=1")
 
 
@@ -179,21 +182,30 @@ def input_sources(a_points, b_points):
 
 # benches
 
+def null_time(load):
+    """NULL arrives once Z has settled high, later for a heavy load."""
+    return 1.5e-9 + load * 15e3
+
+
 def null_fall(gate, sizes, corner, load, folder, a_rise=None):
-    """DATA held, both inputs fall at 1 ns. With a_rise, A starts rising again
-    at that time. Returns the Z and storage-node waveforms."""
+    """NULL, DATA from 0.2 ns, then both inputs fall at null_time. With a_rise,
+    A starts rising again at that time. Returns the Z and storage-node waveforms."""
     vdd = CORNERS[corner][1]
-    t0 = 1e-9
-    a = [(0, vdd), (t0, vdd), (t0 + RAMP, 0)]
+    t0 = null_time(load)
+    a = [(0, 0), (0.2e-9, 0), (0.2e-9 + RAMP, vdd), (t0, vdd), (t0 + RAMP, 0)]
     if a_rise is not None:
         a += [(a_rise, 0), (a_rise + RAMP, vdd)]
-    b = [(0, vdd), (t0, vdd), (t0 + RAMP, 0)]
+    b = [(0, 0), (0.2e-9, 0), (0.2e-9 + RAMP, vdd), (t0, vdd), (t0 + RAMP, 0)]
     node = GATES[gate]["node"]
     body = gate_netlist(gate, sizes) + input_sources(a, b) + [f"CL z 0 {load:.4g}"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "tran 1p 7n 0 2p",
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t0 + 6e-9:.4g} 0 5p",
                f"wrdata wave.txt v(z) v({node})", ".endc"]
     run(folder, deck(f"{gate} th22 null fall", corner, body, control))
-    return waveform(folder, "wave.txt")
+    wave = waveform(folder, "wave.txt")
+    before = [v for t, v in zip(wave["time"], wave["v(z)"]) if t <= t0]
+    if before[-1] < 0.9 * vdd:
+        raise CheckFailed("DATA was not reached before NULL")
+    return wave
 
 
 def crossing(times, trace, level, rising, after=0.0):
@@ -209,11 +221,11 @@ def crossing(times, trace, level, rising, after=0.0):
 def recovery(gate, sizes, corner, load, folder):
     vdd = CORNERS[corner][1]
     wave = null_fall(gate, sizes, corner, load, folder)
-    z_fall = crossing(wave["time"], wave["v(z)"], vdd / 2, False, after=1e-9)
+    z_fall = crossing(wave["time"], wave["v(z)"], vdd / 2, False, after=null_time(load))
     if z_fall is None:
         raise CheckFailed("Z never fell")
     node = GATES[gate]["node"]
-    node_rise = crossing(wave["time"], wave[f"v({node})"], vdd / 2, True, after=1e-9)
+    node_rise = crossing(wave["time"], wave[f"v({node})"], vdd / 2, True, after=null_time(load))
     if node_rise is None:
         raise CheckFailed(f"{node} never rose")
     return z_fall, node_rise - z_fall
@@ -221,18 +233,25 @@ def recovery(gate, sizes, corner, load, folder):
 
 def turnaround(gate, sizes, corner, load, folder, extra=0.0):
     """Recovery run, then A rises again with its 50% point at Z's 50% fall
-    (plus extra). Returns recovery, peak of Z after it first reached 10% VDD,
-    and whether Z stayed below 10% VDD."""
+    (plus extra). Returns recovery, the peak of any rebound of Z (else its final
+    value), and whether Z went below 10% VDD without a rebound above it."""
     vdd = CORNERS[corner][1]
     z_fall, recovery_time = recovery(gate, sizes, corner, load, folder / "recovery")
-    a_rise = max(z_fall + extra - RAMP / 2, 1e-9 + RAMP)
+    a_rise = max(z_fall + extra - RAMP / 2, null_time(load) + RAMP)
     wave = null_fall(gate, sizes, corner, load, folder / "turnaround", a_rise=a_rise)
     times, z = wave["time"], wave["v(z)"]
-    low = crossing(times, z, 0.1 * vdd, False, after=1e-9)
-    if low is None:
-        return recovery_time, max(z[i] for i, t in enumerate(times) if t > z_fall), False
-    peak = max(z[i] for i, t in enumerate(times) if t >= low)
-    return recovery_time, peak, peak < 0.1 * vdd
+    start = next(i for i, t in enumerate(times) if t >= z_fall)
+
+    # a rise of more than 1% VDD over the lowest value so far starts a rebound
+    lowest, peak, rebound = z[start], 0.0, False
+    for value in z[start:]:
+        lowest = min(lowest, value)
+        rebound = rebound or value - lowest > 0.01 * vdd
+        if rebound:
+            peak = max(peak, value)
+    if not rebound:
+        peak = z[-1]
+    return recovery_time, peak, min(z[start:]) < 0.1 * vdd and peak < 0.1 * vdd
 
 
 def contention(gate, sizes, corner, folder):
@@ -241,11 +260,22 @@ def contention(gate, sizes, corner, folder):
     a = [(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, vdd)]
     b = [(0, 0), (1.5e-9, 0), (1.5e-9 + RAMP, vdd)]
     body = gate_netlist(gate, sizes) + input_sources(a, b) + [f"CL z 0 {LOAD:.4g}"]
-    analysis = [".tran 1p 4n 0 2p",
+    analysis = [".tran 1p 4n 0 5p",
                 f".meas tran tb when v(b)={vdd / 2} rise=1",
                 f".meas tran tz when v(z)={0.9 * vdd} rise=1"]
     found = values(run(folder, deck(f"{gate} th22 contention", corner, body, analysis)), ["tb", "tz"])
     return found["tz"] - found["tb"]
+
+
+def data_delay(gate, sizes, corner, folder):
+    """Both inputs rise together at 0.5 ns. Returns input 50% to Z 50%."""
+    vdd = CORNERS[corner][1]
+    up = [(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, vdd)]
+    body = gate_netlist(gate, sizes) + input_sources(up, up) + [f"CL z 0 {LOAD:.4g}"]
+    analysis = [".tran 1p 3n 0 5p",
+                f".meas tran tz when v(z)={vdd / 2} rise=1"]
+    found = values(run(folder, deck(f"{gate} th22 both inputs", corner, body, analysis)), ["tz"])
+    return found["tz"] - (0.5e-9 + RAMP / 2)
 
 
 HELD_STATES = {
@@ -257,14 +287,15 @@ HELD_STATES = {
 
 
 def held_inputs(state, vdd):
+    """Both states are reached from NULL, Z high through a full DATA."""
     z_level, high = HELD_STATES[state]
     t = 0.2e-9
     if z_level == 0:
         up = [(0, 0), (t, 0), (t + RAMP, vdd)]
         rest = [(0, 0)]
     else:
-        up = [(0, vdd)]
-        rest = [(0, vdd), (t, vdd), (t + RAMP, 0)]
+        up = [(0, 0), (t, 0), (t + RAMP, vdd)]
+        rest = up + [(3 * t, vdd), (3 * t + RAMP, 0)]
     return (up, rest) if high == "a" else (rest, up)
 
 
@@ -278,10 +309,10 @@ def flips(gate, sizes, corner, node, state, current, folder):
     a, b = held_inputs(state, vdd)
     body = gate_netlist(gate, sizes) + input_sources(a, b) + [
         f"CL z 0 {LOAD:.4g}",
-        f"IH {ends} {pwl([(0, 0), (0.5e-9, 0), (1.5e-9, current)])}",
+        f"IH {ends} {pwl([(0, 0), (1e-9, 0), (2e-9, current)])}",
     ]
     analysis = [".tran 2p 6n 0 10p", ".meas tran zend find v(z) at=5.99n",
-                ".meas tran zstart find v(z) at=0.45n"]
+                ".meas tran zstart find v(z) at=0.95n"]
     found = values(run(folder, deck(f"{gate} th22 hold", corner, body, analysis)), ["zend", "zstart"])
     if (found["zstart"] > vdd / 2) != bool(z_level):
         raise CheckFailed(f"{state} was not reached before the current")
@@ -289,8 +320,8 @@ def flips(gate, sizes, corner, node, state, current, folder):
 
 
 def hold_current(gate, sizes, corner, node, state, folder, steps=10, low=0.1e-6, high=3e-3):
-    """Bisection on a log scale. Returns the smallest flipping current, or
-    (bound, sign) when the gate flips below low or holds above high."""
+    """Bisection on a log scale. Returns the smallest flipping current and "=",
+    or a bound and "<" or ">" when the gate flips at low or holds at high."""
     if not flips(gate, sizes, corner, node, state, high, folder):
         return high, ">"
     if flips(gate, sizes, corner, node, state, low, folder):
@@ -321,8 +352,7 @@ def node_drift(gate, sizes, node, state, folder):
         body = gate_netlist(gate, sizes, cut=True)
         leak = "i(VH)"
     body += inputs + [f"VH {node} 0 DC {level * vdd} AC 1"]
-    # a lower gmin keeps the solver's shunt conductances out of pA leakage
-    analysis = [".options gmin=1e-15", ".control", "op",
+    analysis = [".control", "op",
                 f"let leak = abs({leak})", "echo RESULT leak = $&leak",
                 "ac lin 1 1e8 1e8", "let cap = abs(imag(i(VH)))/(2*pi*1e8)",
                 "echo RESULT cap = $&cap", ".endc"]
@@ -368,83 +398,89 @@ def table(title, header, rows):
     return "\n".join(lines) + "\n"
 
 
+def sweep(title, header, values, columns, out):
+    """columns: (label, function of value and folder) pairs; one row a value."""
+    tasks = {}
+    for value in values:
+        for label, function in columns:
+            folder = BUILD / "sweep" / re.sub(r"\W+", "_", f"{title[:24]}_{value}_{label}")
+            tasks[(value, label)] = (lambda f=function, v=value, d=folder: f(v, d))
+    results = parallel(tasks)
+    rows = [[str(value)] + [text(results[(value, label)]) for label, _ in columns]
+            for value in values]
+    out.append(table(title, header, rows))
+
+
+def text(value):
+    if isinstance(value, Exception):
+        return "FAIL"
+    if isinstance(value, tuple) and len(value) == 2:
+        return fmt_hold(value)
+    if isinstance(value, tuple):
+        return fmt_turn(value)
+    return fmt_ps(value)
+
+
 def sweep_proposed(out):
-    base = dict(CHOSEN["proposed"])
-    widths = [0.15, 0.20, 0.30, 0.42, 0.50, 0.60, 0.74]
-    tasks = {}
-    for w in widths:
-        sizes = dict(base, fb_p=w)
-        root = BUILD / "sweep" / f"proposed_fbp_{w:.2f}"
-        for corner in ("tt", "ss"):
-            tasks[(w, "turn", corner)] = (lambda s=sizes, c=corner, f=root / f"turn_{corner}":
-                                          turnaround("proposed", s, c, LOAD, f))
-        for corner in ("sf_m40", "sf_125"):
-            tasks[(w, "cont", corner)] = (lambda s=sizes, c=corner, f=root / f"cont_{corner}":
-                                          contention("proposed", s, c, f))
-        for corner in ("ss", "fs_125"):
-            tasks[(w, "hold", corner)] = (lambda s=sizes, c=corner, f=root / f"hold_{corner}":
-                                          hold_current("proposed", s, c, "n1", "z0_a", f))
-    results = parallel(tasks)
-    rows = []
-    for w in widths:
-        rec = results[(w, "turn", "ss")]
-        rows.append([f"{w:.2f}",
-                     fmt_ps(results[(w, "turn", "tt")][0] if not isinstance(results[(w, "turn", "tt")], Exception) else results[(w, "turn", "tt")]),
-                     fmt_ps(rec[0] if not isinstance(rec, Exception) else rec),
-                     fmt_turn(rec),
-                     fmt_ps(results[(w, "cont", "sf_m40")]), fmt_ps(results[(w, "cont", "sf_125")]),
-                     fmt_hold(results[(w, "hold", "ss")]), fmt_hold(results[(w, "hold", "fs_125")])])
-    out.append(table("Proposed, feedback PMOS width sweep (other devices as chosen)",
-                     ["fb_p um", "rec tt ps", "rec ss ps", "turn ss (Z peak)", "cont sf-40 ps",
-                      "cont sf125 ps", "hold N1 ss uA", "hold N1 fs uA"], rows))
+    base = CHOSEN["proposed"]
 
-    widths = [0.15, 0.20, 0.30, 0.42, 0.50, 0.60, 0.74, 0.80]
-    tasks = {}
-    for w in widths:
-        sizes = dict(base, set_n=w)
-        for corner in ("sf_m40", "sf_125", "ss"):
-            tasks[(w, corner)] = (lambda s=sizes, c=corner, f=BUILD / "sweep" / f"proposed_setn_{w:.2f}" / corner:
-                                  contention("proposed", s, c, f))
-    results = parallel(tasks)
-    rows = [[f"{w:.2f}"] + [fmt_ps(results[(w, c)]) for c in ("sf_m40", "sf_125", "ss")] for w in widths]
-    out.append(table("Proposed, set NMOS width sweep, contention B 50% to Z 90% (ps)",
-                     ["set_n um", "sf -40C", "sf 125C", "ss"], rows))
+    def with_size(key, value):
+        return dict(base, **{key: value})
 
-    widths = [0.15, 0.20, 0.30, 0.42]
-    tasks = {}
-    for w in widths:
-        sizes = dict(base, fb_n=w)
-        for corner in ("ss", "tt"):
-            tasks[(w, corner)] = (lambda s=sizes, c=corner, f=BUILD / "sweep" / f"proposed_fbn_{w:.2f}" / corner:
-                                  hold_current("proposed", s, c, "n1", "z1_a", f))
-    results = parallel(tasks)
-    rows = [[f"{w:.2f}"] + [fmt_hold(results[(w, c)]) for c in ("tt", "ss")] for w in widths]
-    out.append(table("Proposed, feedback NMOS width sweep, hold current of N1 low, Z high (uA)",
-                     ["fb_n um", "tt", "ss"], rows))
+    def rec(key, corner):
+        return lambda v, d: turnaround("proposed", with_size(key, v), corner, LOAD, d)[0]
+
+    def turn(key, corner):
+        return lambda v, d: turnaround("proposed", with_size(key, v), corner, LOAD, d)
+
+    def cont(key, corner):
+        return lambda v, d: contention("proposed", with_size(key, v), corner, d)
+
+    def hold(key, corner, state):
+        return lambda v, d: hold_current("proposed", with_size(key, v), corner, "n1", state, d)
+
+    def both(key, corner):
+        return lambda v, d: data_delay("proposed", with_size(key, v), corner, d)
+
+    sweep("Proposed, feedback PMOS width (um)",
+          ["fb_p", "rec tt ps", "rec ss ps", "turn ss", "turn fs125", "cont sf-40 ps",
+           "cont sf125 ps", "hold N1 hi ss uA"],
+          [0.15, 0.30, 0.42, 0.50, 0.60, 0.70],
+          [("rt", rec("fb_p", "tt")), ("rs", rec("fb_p", "ss")), ("ts", turn("fb_p", "ss")),
+           ("tf", turn("fb_p", "fs_125")), ("cc", cont("fb_p", "sf_m40")),
+           ("ch", cont("fb_p", "sf_125")), ("h", hold("fb_p", "ss", "z0_a"))], out)
+    sweep("Proposed, set NMOS width (um), contention B 50% to Z 90% (ps)",
+          ["set_n", "sf -40C", "sf 125C", "ss"],
+          [0.42, 0.60, 0.74, 0.80],
+          [(c, cont("set_n", c)) for c in ("sf_m40", "sf_125", "ss")], out)
+    sweep("Proposed, reset NMOS (W, L in um) against turnaround and both-input delay",
+          ["reset_n", "turn tt", "turn ss", "turn fs125", "AB to Z tt ps", "AB to Z ss ps"],
+          [(0.15, 0.13), (0.15, 0.20), (0.15, 0.30), (0.15, 0.40), (0.15, 0.50), (0.42, 0.13)],
+          [("tt", turn("reset_n", "tt")), ("ss", turn("reset_n", "ss")),
+           ("fs", turn("reset_n", "fs_125")), ("dt", both("reset_n", "tt")),
+           ("ds", both("reset_n", "ss"))], out)
+    sweep("Proposed, feedback NMOS width (um)",
+          ["fb_n", "rec ss ps", "turn ss", "hold N1 lo tt uA", "hold N1 lo ss uA"],
+          [0.15, 0.30, 0.42],
+          [("r", rec("fb_n", "ss")), ("t", turn("fb_n", "ss")),
+           ("ht", hold("fb_n", "tt", "z1_a")), ("hs", hold("fb_n", "ss", "z1_a"))], out)
 
 
 def sweep_static(out):
-    base = dict(CHOSEN["static"])
-    widths = [0.15, 0.20, 0.30, 0.42, 0.50]
-    tasks = {}
-    for w in widths:
-        sizes = dict(base, hold0_p=w, hold0_z=w, hold1_n=w, hold1_z=w)
-        root = BUILD / "sweep" / f"static_keeper_{w:.2f}"
-        for corner in ("ss", "fs_125", "sf_125"):
-            for state in ("z0_a", "z1_a"):
-                tasks[(w, corner, state)] = (lambda s=sizes, c=corner, st=state, f=root / f"hold_{corner}_{state}":
-                                             hold_current("static", s, c, "n", st, f))
-        tasks[(w, "cont")] = (lambda s=sizes, f=root / "cont_sf_m40": contention("static", s, "sf_m40", f))
-    results = parallel(tasks)
-    rows = []
-    for w in widths:
-        row = [f"{w:.2f}"]
-        for corner in ("ss", "fs_125", "sf_125"):
-            row += [fmt_hold(results[(w, corner, "z0_a")]), fmt_hold(results[(w, corner, "z1_a")])]
-        rows.append(row + [fmt_ps(results[(w, "cont")])])
-    out.append(table("Static, keeper width sweep (all four hold devices), hold current of N (uA)",
-                     ["keeper um", "ss N hi", "ss N lo", "fs N hi", "fs N lo", "sf N hi", "sf N lo",
-                      "cont sf-40 ps"], rows))
+    base = CHOSEN["static"]
+
+    def keeper(pwidth, nwidth):
+        return dict(base, hold0_p=pwidth, hold0_z=pwidth, hold1_n=nwidth, hold1_z=nwidth)
+
+    def hold(corner, state):
+        return lambda v, d: hold_current("static", keeper(v, v), corner, "n", state, d)
+
+    sweep("Static, keeper width (um, all four hold devices), hold current of N (uA)",
+          ["keeper", "ss N hi", "ss N lo", "fs125 N hi", "fs125 N lo", "tt N hi", "tt N lo",
+           "cont sf-40 ps"],
+          [0.15, 0.30, 0.42, 0.60],
+          [(f"{c}{s}", hold(c, s)) for c in ("ss", "fs_125", "tt") for s in ("z0_a", "z1_a")]
+          + [("c", lambda v, d: contention("static", keeper(v, v), "sf_m40", d))], out)
 
 
 def figures(gate, out):
@@ -544,6 +580,7 @@ def late_arrival(sizes, corner, folder, steps=8):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--skip-sweeps", action="store_true", help="run only the chosen sizes")
+    parser.add_argument("--only-sweeps", action="store_true", help="run only the sweeps")
     args = parser.parse_args()
     if not SPICEINIT.is_file():
         sys.exit(f"missing {SPICEINIT}, set PDK_ROOT")
@@ -552,16 +589,17 @@ def main():
     if not args.skip_sweeps:
         sweep_proposed(out)
         sweep_static(out)
-    for gate in ("proposed", "static"):
-        out.append(table(f"{gate.capitalize()} chosen sizes (L = {LENGTH} um, ng = 1)",
-                         ["device", "W um"], [[key, f"{w:.2f}"] for key, w in CHOSEN[gate].items()]))
+    for gate in () if args.only_sweeps else ("proposed", "static"):
+        out.append(f"{gate.capitalize()} TH22 with the chosen sizes\n"
+                   + "\n".join(gate_netlist(gate, CHOSEN[gate])) + "\n")
         figures(gate, out)
-    heavy_load(out)
+    if not args.only_sweeps:
+        heavy_load(out)
 
     text = "\n".join(out)
     print(text)
     BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / "th22_results.txt").write_text(text)
+    (BUILD / ("th22_sweeps.txt" if args.only_sweeps else "th22_results.txt")).write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Layout scripts, one module per cell family."""
 
-from . import fill, inv
+from . import fill, inv, th22
 
 CELLS = {}
-for module in (inv, fill):
+for module in (inv, fill, th22):
     CELLS.update(module.CELLS)

@@ -25,8 +25,7 @@ def fc_inv_1(rules):
     z_n, z_p = nmos.node("Z"), pmos.node("Z")
     canvas.wire("Metal1", [(z_n.x, z_n.metal[0] + 0.08), (z_p.x, z_p.metal[1] - 0.08)], 0.16, "Z")
 
-    canvas.port("A", t.track_x(1), t.track_y(6))
-    canvas.port("Z", t.track_x(2), t.track_y(6))
+    t.pins(canvas, ["A", "Z"], SITES)
     canvas.port("VDD", t.track_x(0), t.height)
     canvas.port("VSS", t.track_x(0), 0)
     return canvas
