@@ -1,0 +1,40 @@
+# flightcells
+
+flightcells is a radiation-hardened NULL Convention Logic (NCL) cell library for IHP SG13G2. Payload teams build clockless, delay-insensitive datapaths from its threshold gates with OpenROAD. Every threshold gate comes in two topologies on the same template: the proposed gate of the source paper on low-power, high-speed NCL gates (cells `fc_GATE_DRIVE`) and the static gate (cells `fcs_GATE_DRIVE`).
+
+Cells sit on our own site, `fc_site`, 0.48 um wide and 14 Metal1 tracks (5.88 um) high, with Metal1 rails shared by abutting rows. Each cell carries its own ptap ring round the NMOS band and ntap ring round the PMOS band, whose outer and side segments are centred on the cell edges, so abutted cells draw one shared ring segment.
+
+## Setting up
+
+On a fresh machine, from the top of the repository:
+
+    make
+    make test
+
+`make` draws every listed cell from the rule table and writes its views (GDS, LEF, Verilog) under `build/`. `make test` runs pytest on the product code and then the sign-off. `make views` copies rebuilt LEF and Verilog over the committed views after a change.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs checks |
+| Python 3.11 with klayout (pip) | layout scripts, view writers and tests; `make` sets up `.venv` |
+| KLayout, Magic, Netgen | run by `signoff` |
+| ngspice 45 | sizing sweeps, characterisation and the benches |
+| Icarus Verilog | the Verilog model tests |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason, and that file also lists every part of the specification that is not built yet.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `rules/sg13g2.toml` | the rule table: layers, kit rules, hardening rules and the template |
+| `flightcells/` | drawing primitives, the row template, view writers |
+| `flightcells/cells/` | one layout script per cell family |
+| `cdl/` | schematics, written apart from the layouts |
+| `lef/`, `verilog/` | generated views, committed |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | template, circuits, design review and runtime notes |
+| `sizing/` | ngspice sizing sweeps on the schematics |
