@@ -144,6 +144,11 @@ class Canvas:
         Other pieces of a port's net, joined to it only through poly, stay
         plain Metal1 and so become obstructions in the LEF.
         """
+        for i, (a, net_a) in enumerate(self.metal):
+            for b, net_b in self.metal[i + 1:]:
+                if net_a != net_b and a.touches(b):
+                    raise RuleError(f"{self.name}: Metal1 of {net_a} at {a} touches {net_b} at {b}")
+
         pin = self._index("Metal1.pin")
         for net, (x, y) in self.ports.items():
             boxes = [shape for shape, owner in self.metal if owner == net]

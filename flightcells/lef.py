@@ -74,7 +74,7 @@ def read_cell(gds, name, rules):
             continue
         text = shape.text
         point = db.Point(text.x, text.y)
-        hit = [p for p in pin_region.each() if p.inside(point) or p.bbox().contains(point)]
+        hit = [p for p in pin_region.each() if p.inside(point)]
         if not hit:
             raise LefError(f"{name}: label {text.string} is not on a pin shape")
         piece = db.Region()

@@ -35,8 +35,8 @@ KNOWN_LAYERS = {
 HARDENING = ("ring.width", "ring.gap", "node.spacing")
 TEMPLATE = (
     "site_width", "height", "rail_width", "metal1_pitch", "metal2_pitch",
-    "metal2_offset", "ring_contact_pitch", "inner_contact_pitch", "nmos_width",
-    "island_width", "island_height",
+    "metal2_offset", "ring_contact_pitch", "inner_contact_pitch", "nmos_width", "pmos_width",
+    "island_width", "island_height", "island_flat_width", "island_flat_height",
 )
 KINDS = ("min", "area", "max")
 

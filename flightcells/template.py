@@ -61,8 +61,9 @@ class Template:
         high = self.ppad[1] - r["Cnt.a"] / 2 - r["M1.c1"] - r["M1.b"] - wire / 2
         self.channel = (snap(low), snap((low + high) / 2), snap(high))
         self.cross = snap((self.ptap_top + self.ntap_bottom) / 2)
-        if self.pmos_top - self.pmos_bottom < r["Act.a"]:
-            raise RuleError("the template leaves no PMOS band")
+        if self.pmos_top - self.pmos_bottom < r["pmos_width"] - 1e-9:
+            raise RuleError(f"the template leaves {self.pmos_top - self.pmos_bottom:.3f} um for the PMOS band, "
+                            f"under pmos_width {r['pmos_width']}")
 
     # placement grid of pins
     def track_x(self, k):
@@ -74,7 +75,7 @@ class Template:
     def width(self, sites):
         return snap(sites * self.site)
 
-    def frame(self, canvas, sites, solid=False, islands=()):
+    def frame(self, canvas, sites, solid=False, islands=(), ptap=(), ntap=()):
         """Rails, both rings, wells, implants and the boundary of a cell."""
         r = self.rules
         width = self.width(sites)
@@ -118,18 +119,33 @@ class Template:
             canvas.contact(x, self.height)
 
         for x in islands:
-            self.island(canvas, x)
+            self.island(canvas, x, "ptap")
+            self.island(canvas, x, "ntap")
+        for x in ptap:
+            self.island(canvas, x, "ptap")
+        for x in ntap:
+            self.island(canvas, x, "ntap")
         return width
 
-    def island(self, canvas, x):
-        """Contacts on both inner ring segments, each under a Metal1 island."""
+    def island(self, canvas, x, ring, flat=False):
+        """A contact on an inner ring segment under a Metal1 island.
+
+        An island is tall, or flat where a channel wire passes close
+        above or below the ring.
+        """
         r = self.rules
-        w, h = r["island_width"] / 2, r["island_height"] / 2
-        for y, net in (((self.ptap_bottom + self.ptap_top) / 2, "VSS"),
-                       ((self.ntap_bottom + self.ntap_top) / 2, "VDD")):
-            y = snap(y)
-            canvas.contact(x, y)
-            canvas.box("Metal1", x - w, y - h, x + w, y + h, f"{net}.island")
+        if isinstance(x, tuple):
+            x, flat = x[0], x[1] == "flat"
+        if flat:
+            w, h = r["island_flat_width"] / 2, r["island_flat_height"] / 2
+        else:
+            w, h = r["island_width"] / 2, r["island_height"] / 2
+        if ring == "ptap":
+            y, net = snap((self.ptap_bottom + self.ptap_top) / 2), "VSS"
+        else:
+            y, net = snap((self.ntap_bottom + self.ntap_top) / 2), "VDD"
+        canvas.contact(x, y)
+        canvas.box("Metal1", x - w, y - h, x + w, y + h, f"{net}.island")
 
     def pins(self, canvas, nets, sites):
         """Via landings for signal pins on free cross points of the grid."""
@@ -181,6 +197,11 @@ class Gate:
     pad_y: float = 0.0
 
 
+def gate(device, **options):
+    """A gate drawn as the schematic sizes one device."""
+    return Gate(device.gate, device.w, l=device.l, **options)
+
+
 class Strip:
     """One chain of devices of one type, sharing diffusion between gates."""
 
@@ -208,6 +229,37 @@ class Strip:
                 raise RuleError(f"bar {name} joins gates of several rows or nets")
         self._place(x0)
 
+    def _cut_span(self, node):
+        """Contact centres of a node, packed from the rail or the inner edge
+        of its band, and the Activ span that must enclose them."""
+        r = self.t.rules
+        size, space, enclose = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
+        low, high = self._span(self.t.rules["nmos_width"] if self.kind == "n" else self.t.pmos_top - self.t.pmos_bottom)
+        from_top = (self.kind == "p") == (node.side == "rail")
+        ys = []
+        for k in range(node.contacts):
+            step = enclose + size / 2 + k * (size + space)
+            ys.append(snap(high - step if from_top else low + step))
+        ys.sort()
+        if ys and (ys[0] - size / 2 - enclose < low - 1e-9 or ys[-1] + size / 2 + enclose > high + 1e-9):
+            raise RuleError(f"node {node.net}: {node.contacts} contacts do not fit the band")
+        return ys, (snap(ys[0] - size / 2 - enclose), snap(ys[-1] + size / 2 + enclose)) if ys else (0, 0)
+
+    def _covers(self, gate, span):
+        low, high = self._span(gate.w)
+        return low <= span[0] + 1e-9 and high >= span[1] - 1e-9
+
+    def _clear(self, k, side):
+        """Room a contact on node k keeps from the gate on one side."""
+        r = self.t.rules
+        j = k + side
+        if j < 0 or j >= len(self.items):
+            return r["Cnt.c"]
+        _, span = self._cut_span(self.items[k])
+        if not self._covers(self.items[j], span):
+            return r["Gat.d"] + r["Cnt.c"]
+        return r["Cnt.f"]
+
     def _place(self, x0):
         r = self.t.rules
         cursor = x0
@@ -219,22 +271,19 @@ class Strip:
                 item.x = snap(cursor + item.l / 2)
                 cursor = snap(cursor + item.l)
                 continue
-            end = k in (0, last)
             if item.contacts:
-                least = r["Cnt.a"] + r["Cnt.f"] + (r["Cnt.c"] if end else r["Cnt.f"])
-            elif end:
+                left, right = self._clear(k, -1), self._clear(k, 1)
+                least = left + r["Cnt.a"] + right
+            elif k in (0, last):
                 raise RuleError(f"end node {item.net} of a strip must be contacted")
             else:
+                left = right = 0
                 least = r["Gat.b"]
             length = snap(max(item.length, least))
             item.left, item.right = cursor, snap(cursor + length)
             if item.contacts:
-                if k == 0:
-                    item.x = snap(item.right - r["Cnt.f"] - r["Cnt.a"] / 2)
-                elif k == last:
-                    item.x = snap(item.left + r["Cnt.f"] + r["Cnt.a"] / 2)
-                else:
-                    item.x = snap((item.left + item.right) / 2)
+                # centre the contacts in the room that both gates leave
+                item.x = snap((item.left + left + item.right - right) / 2)
             else:
                 item.x = snap((item.left + item.right) / 2)
             cursor = item.right
@@ -274,6 +323,21 @@ class Strip:
                                 f"shorter than Act.c plus Gat.d")
             low, high = self._span(min(g.w for g in near))
             canvas.box("Activ", item.left, low, item.right, high)
+            if item.contacts:
+                _, span = self._cut_span(item)
+                if any(not self._covers(g, span) for g in near):
+                    # the contacts sit on a pad that reaches them from the
+                    # rail side and keeps Gat.d from the gates that miss them
+                    pad_left, pad_right = item.left, item.right
+                    if k > 0 and not self._covers(self.items[k - 1], span):
+                        pad_left = snap(pad_left + r["Gat.d"])
+                    if k < last and not self._covers(self.items[k + 1], span):
+                        pad_right = snap(pad_right - r["Gat.d"])
+                    if self.kind == "n":
+                        low, high = low, max(high, span[1])
+                    else:
+                        low, high = min(low, span[0]), high
+                    canvas.box("Activ", pad_left, low, pad_right, high)
             self._cut(canvas, item, low, high)
         for k, item in enumerate(self.items):
             if not isinstance(item, Gate):
@@ -295,6 +359,8 @@ class Strip:
             members = [g for g in self.gates if g.bar == name]
             left, y, right, _ = self._bar_box(name)
             canvas.box("GatPoly", left, y, right, y + self.t.pad)
+            if x is None:
+                continue
             y = members[0].pad_y
             self._pad_contact(canvas, x, y, members[0].net)
         self._check_poly()
@@ -303,7 +369,7 @@ class Strip:
         """A bar reaches from its first pad to its last, and to its contact."""
         half = self.t.pad / 2
         members = [g for g in self.gates if g.bar == name]
-        xs = [g.pad_x for g in members] + [self.bars[name]]
+        xs = [g.pad_x for g in members] + ([self.bars[name]] if self.bars[name] is not None else [])
         y = members[0].pad_y
         return (snap(min(xs) - half), snap(y - half), snap(max(xs) + half), snap(y + half))
 
@@ -330,20 +396,12 @@ class Strip:
         return boxes
 
     def _cut(self, canvas, node, low, high):
-        """A column of contacts on a node, packed from its rail or inner side."""
+        """The contacts of a node, with Metal1 over them."""
         if not node.contacts:
             return
         r = self.t.rules
-        size, space, enclose = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
-        room = int((high - low - 2 * enclose + space) / (size + space) + 1e-9)
-        if node.contacts > room:
-            raise RuleError(f"node {node.net} holds {room} contacts, not {node.contacts}")
-        from_top = (self.kind == "p") == (node.side == "rail")
-        ys = []
-        for k in range(node.contacts):
-            step = enclose + size / 2 + k * (size + space)
-            ys.append(snap(high - step if from_top else low + step))
-        node.cuts = sorted(ys)
+        size = r["Cnt.a"]
+        node.cuts, _ = self._cut_span(node)
         for y in node.cuts:
             canvas.contact(node.x, y)
         cap = r["M1.c1"] + size / 2
@@ -387,7 +445,11 @@ def rail_drop(canvas, template, node, kind):
 
 
 def vertical(canvas, net, x, y1, y2, width=0.16):
-    canvas.box("Metal1", snap(x - width / 2), min(y1, y2), snap(x + width / 2), max(y1, y2), net)
+    low, high = min(y1, y2), max(y1, y2)
+    if high - low < width:
+        middle = (low + high) / 2
+        low, high = snap(middle - width / 2), snap(middle + width / 2)
+    canvas.box("Metal1", snap(x - width / 2), low, snap(x + width / 2), high, net)
 
 
 def horizontal(canvas, net, y, x1, x2, width=0.16):
@@ -395,18 +457,25 @@ def horizontal(canvas, net, y, x1, x2, width=0.16):
                snap(y + width / 2), net)
 
 
-def crossunder(canvas, template, net, x1, x2):
-    """A poly wire in the NWell gap, contacted to Metal1 at both ends."""
+def crossunder(canvas, template, net, x1, x2, flat=(False, False)):
+    """A poly wire in the NWell gap, contacted to Metal1 at both ends.
+
+    Each end's Metal1 runs along a column, or lies flat where a channel
+    wire passes close above it.
+    """
     r = template.rules
     y = template.cross
     half = template.pad / 2
     canvas.box("GatPoly", min(x1, x2) - half, y - r["Gat.a"] / 2 - 0.015, max(x1, x2) + half,
                y + r["Gat.a"] / 2 + 0.015)
     cap = r["M1.c1"] + r["Cnt.a"] / 2
-    for x in (x1, x2):
+    for x, lying in zip((x1, x2), flat):
         canvas.box("GatPoly", x - half, y - half, x + half, y + half)
         canvas.contact(x, y)
-        canvas.box("Metal1", x - r["Cnt.a"] / 2, y - cap, x + r["Cnt.a"] / 2, y + cap, net)
+        if lying:
+            canvas.box("Metal1", x - cap, y - r["Cnt.a"] / 2, x + cap, y + r["Cnt.a"] / 2, net)
+        else:
+            canvas.box("Metal1", x - r["Cnt.a"] / 2, y - cap, x + r["Cnt.a"] / 2, y + cap, net)
 
 
 def new_cell(rules, name):

@@ -41,8 +41,8 @@ LENGTH = 0.13
 
 # device tables: name, drain, gate, source, bulk, type, size key
 PROPOSED = [
-    ("XSA", "n1", "a", "x", "vss", "n", "set_n"),
-    ("XSB", "x", "b", "vss", "vss", "n", "set_n"),
+    ("XSA", "n1", "a", "s1", "vss", "n", "set_n"),
+    ("XSB", "s1", "b", "vss", "vss", "n", "set_n"),
     ("XRPA", "r", "a", "vdd", "vdd", "p", "reset_p"),
     ("XRPB", "n2", "b", "r", "vdd", "p", "reset_p"),
     ("XRNA", "n2", "a", "vss", "vss", "n", "reset_n"),
@@ -53,40 +53,66 @@ PROPOSED = [
     ("XOP2", "zp", "n2", "y1", "vdd", "p", "out_p"),
     ("XOP3", "y2", "n1", "vdd", "vdd", "p", "out_p"),
     ("XOP4", "zp", "n2", "y2", "vdd", "p", "out_p"),
-    ("XFP", "nf", "z", "vdd", "vdd", "p", "fb_p"),
-    ("XFN", "nf", "z", "vss", "vss", "n", "fb_n"),
+    ("XLN1", "xn", "n1", "vss", "vss", "n", "loop_n"),
+    ("XLN2", "xn", "n2", "vss", "vss", "n", "loop_n"),
+    ("XLP1", "w", "n1", "vdd", "vdd", "p", "loop_p"),
+    ("XLP2", "xp", "n2", "w", "vdd", "p", "loop_p"),
+    ("XFP", "nf", "x", "vdd", "vdd", "p", "fb_p"),
+    ("XFN", "nf", "x", "vss", "vss", "n", "fb_n"),
 ]
 
+# as drawn, one series pair per input in each hold network
 STATIC = [
-    ("XSA", "n", "a", "x", "vss", "n", "set_n"),
-    ("XSB", "x", "b", "vss", "vss", "n", "set_n"),
+    ("XSA", "n", "a", "s1", "vss", "n", "set_n"),
+    ("XSB", "s1", "b", "vss", "vss", "n", "set_n"),
     ("XRA", "r", "a", "vdd", "vdd", "p", "reset_p"),
     ("XRB", "n", "b", "r", "vdd", "p", "reset_p"),
-    ("XHPA", "h0", "a", "vdd", "vdd", "p", "hold0_p"),
-    ("XHPB", "h0", "b", "vdd", "vdd", "p", "hold0_p"),
-    ("XHPZ", "n", "zk0", "h0", "vdd", "p", "hold0_z"),
-    ("XHNA", "n", "a", "h1", "vss", "n", "hold1_n"),
-    ("XHNB", "n", "b", "h1", "vss", "n", "hold1_n"),
-    ("XHNZ", "h1", "zk1", "vss", "vss", "n", "hold1_z"),
+    ("XHNA", "n", "a", "h1a", "vss", "n", "hold1_n"),
+    ("XHNZA", "h1a", "zk1", "vss", "vss", "n", "hold1_z"),
+    ("XHNB", "n", "b", "h1b", "vss", "n", "hold1_n"),
+    ("XHNZB", "h1b", "zk1", "vss", "vss", "n", "hold1_z"),
+    ("XHPA", "h0a", "a", "vdd", "vdd", "p", "hold0_p"),
+    ("XHPZA", "n", "zk0", "h0a", "vdd", "p", "hold0_z"),
+    ("XHPB", "h0b", "b", "vdd", "vdd", "p", "hold0_p"),
+    ("XHPZB", "n", "zk0", "h0b", "vdd", "p", "hold0_z"),
     ("XON", "zn", "n", "vss", "vss", "n", "out_n"),
     ("XOP", "zp", "n", "vdd", "vdd", "p", "out_p"),
 ]
 
+# shared hold nodes, not drawable in the template, kept for comparison
+STATIC12 = [
+    ("XSA", "n", "a", "s1", "vss", "n", "set_n"),
+    ("XSB", "s1", "b", "vss", "vss", "n", "set_n"),
+    ("XRA", "r", "a", "vdd", "vdd", "p", "reset_p"),
+    ("XRB", "n", "b", "r", "vdd", "p", "reset_p"),
+    ("XHNA", "n", "a", "h1", "vss", "n", "hold1_n"),
+    ("XHNB", "n", "b", "h1", "vss", "n", "hold1_n"),
+    ("XHNZ", "h1", "zk1", "vss", "vss", "n", "hold1_z"),
+    ("XHPA", "h0", "a", "vdd", "vdd", "p", "hold0_p"),
+    ("XHPB", "h0", "b", "vdd", "vdd", "p", "hold0_p"),
+    ("XHPZ", "n", "zk0", "h0", "vdd", "p", "hold0_z"),
+    ("XON", "zn", "n", "vss", "vss", "n", "out_n"),
+    ("XOP", "zp", "n", "vdd", "vdd", "p", "out_p"),
+]
+
+# storage nodes, the first one inverted against Z
 GATES = {
-    "proposed": {"devices": PROPOSED, "node": "n1"},
-    "static": {"devices": STATIC, "node": "n"},
+    "proposed": {"devices": PROPOSED, "nodes": ("n1", "x")},
+    "static": {"devices": STATIC, "nodes": ("n", "z")},
+    "static12": {"devices": STATIC12, "nodes": ("n", "z")},
 }
 
 # output drivers match the kit's drive-1 cells and are not swept
 FIXED = {"out_n": 0.74, "out_p": 1.12}
 
-# The reset NMOS is long and weak on purpose. A partial DATA right after NULL
-# pulls N2 down through it, and the delay lets the feedback PMOS lift N1 first.
+STATIC_SIZES = {"set_n": 0.74, "reset_p": 1.12, "hold0_p": 0.42, "hold0_z": 0.42,
+                "hold1_n": 0.30, "hold1_z": 0.30, **FIXED}
+
 CHOSEN = {
-    "proposed": {"set_n": 0.74, "reset_p": 1.12, "reset_n": (0.15, 0.50),
-                 "fb_p": 0.42, "fb_n": 0.15, **FIXED},
-    "static": {"set_n": 0.74, "reset_p": 1.12, "hold0_p": 0.42, "hold0_z": 0.42,
-               "hold1_n": 0.15, "hold1_z": 0.15, **FIXED},
+    "proposed": {"set_n": 0.74, "reset_p": 1.12, "reset_n": 0.30, "loop_n": 0.74,
+                 "loop_p": 0.42, "fb_p": 0.42, "fb_n": 0.30, **FIXED},
+    "static": STATIC_SIZES,
+    "static12": STATIC_SIZES,
 }
 
 
@@ -105,20 +131,21 @@ def device_line(name, drain, gate, source, bulk, kind, size):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} m=1")
 
 
-def gate_netlist(gate, sizes, cut=False, probe=False):
-    """Lines of the gate. cut opens the keeper of the inner storage node, probe
-    splits Z from its pull-up (zp) and pull-down (zn) through 0 V sources."""
-    alias = {"zn": "z", "zp": "z", "nf": "n1", "zk0": "z", "zk1": "z"}
+def gate_netlist(gate, sizes, cut=False, probe=None):
+    """Lines of the gate. cut opens the keeper of the inner storage node, and
+    probe (z or x) splits that node from its pull-up and pull-down through 0 V
+    sources VP and VN."""
+    alias = {"zn": "z", "zp": "z", "xn": "x", "xp": "x", "nf": "n1", "zk0": "z", "zk1": "z"}
     if cut:
         alias.update({"nf": "nf", "zk0": "vdd", "zk1": "vss"})
     if probe:
-        alias.update({"zn": "zn", "zp": "zp"})
+        alias.update({probe + "n": probe + "n", probe + "p": probe + "p"})
     lines = []
     for name, d, g, s, b, kind, key in GATES[gate]["devices"]:
         d, g, s = (alias.get(node, node) for node in (d, g, s))
         lines.append(device_line(name, d, g, s, b, kind, sizes[key]))
     if probe:
-        lines += ["VZP zp z 0", "VZN z zn 0"]
+        lines += [f"VP {probe}p {probe} 0", f"VN {probe} {probe}n 0"]
     return lines
 
 
@@ -187,19 +214,21 @@ def null_time(load):
     return 1.5e-9 + load * 15e3
 
 
-def null_fall(gate, sizes, corner, load, folder, a_rise=None):
-    """NULL, DATA from 0.2 ns, then both inputs fall at null_time. With a_rise,
-    A starts rising again at that time. Returns the Z and storage-node waveforms."""
+def null_fall(gate, sizes, corner, load, folder, again=None):
+    """NULL, DATA from 0.2 ns, then both inputs fall at null_time. With again
+    (input, time), that input starts rising again at that time. Returns the
+    waveforms of Z and the storage nodes."""
     vdd = CORNERS[corner][1]
     t0 = null_time(load)
-    a = [(0, 0), (0.2e-9, 0), (0.2e-9 + RAMP, vdd), (t0, vdd), (t0 + RAMP, 0)]
-    if a_rise is not None:
-        a += [(a_rise, 0), (a_rise + RAMP, vdd)]
-    b = [(0, 0), (0.2e-9, 0), (0.2e-9 + RAMP, vdd), (t0, vdd), (t0 + RAMP, 0)]
-    node = GATES[gate]["node"]
-    body = gate_netlist(gate, sizes) + input_sources(a, b) + [f"CL z 0 {load:.4g}"]
+    ramps = {name: [(0, 0), (0.2e-9, 0), (0.2e-9 + RAMP, vdd), (t0, vdd), (t0 + RAMP, 0)]
+             for name in ("a", "b")}
+    if again:
+        name, start = again
+        ramps[name] += [(start, 0), (start + RAMP, vdd)]
+    probes = " ".join(f"v({node})" for node in ("z",) + GATES[gate]["nodes"] if node != "z")
+    body = gate_netlist(gate, sizes) + input_sources(ramps["a"], ramps["b"]) + [f"CL z 0 {load:.4g}"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {t0 + 6e-9:.4g} 0 5p",
-               f"wrdata wave.txt v(z) v({node})", ".endc"]
+               f"wrdata wave.txt v(z) {probes}", ".endc"]
     run(folder, deck(f"{gate} th22 null fall", corner, body, control))
     wave = waveform(folder, "wave.txt")
     before = [v for t, v in zip(wave["time"], wave["v(z)"]) if t <= t0]
@@ -219,52 +248,73 @@ def crossing(times, trace, level, rising, after=0.0):
 
 
 def recovery(gate, sizes, corner, load, folder):
+    """Returns Z's 50% fall after NULL and, for the proposed gate, the delays
+    from Z falling and from X falling to N1 rising, all at VDD/2."""
     vdd = CORNERS[corner][1]
+    t0 = null_time(load)
     wave = null_fall(gate, sizes, corner, load, folder)
-    z_fall = crossing(wave["time"], wave["v(z)"], vdd / 2, False, after=null_time(load))
-    if z_fall is None:
-        raise CheckFailed("Z never fell")
-    node = GATES[gate]["node"]
-    node_rise = crossing(wave["time"], wave[f"v({node})"], vdd / 2, True, after=null_time(load))
-    if node_rise is None:
-        raise CheckFailed(f"{node} never rose")
-    return z_fall, node_rise - z_fall
+    times = wave["time"]
+    edges = {}
+    for node, rising in (("z", False), ("x", False), ("n1", True)):
+        if f"v({node})" not in wave:
+            continue
+        edges[node] = crossing(times, wave[f"v({node})"], vdd / 2, rising, after=t0)
+        if edges[node] is None:
+            raise CheckFailed(f"{node} never crossed VDD/2 after NULL")
+    if "n1" not in edges:
+        return edges["z"], None, None
+    return edges["z"], edges["n1"] - edges["z"], edges["n1"] - edges["x"]
+
+
+def rebound(times, z, start, vdd):
+    """Peak of a rebound of Z after start (a rise of more than 1% VDD over its
+    lowest value so far), else its final value."""
+    first = next(i for i, t in enumerate(times) if t >= start)
+    lowest, peak, seen = z[first], 0.0, False
+    for value in z[first:]:
+        lowest = min(lowest, value)
+        seen = seen or value - lowest > 0.01 * vdd
+        if seen:
+            peak = max(peak, value)
+    low_enough = min(z[first:]) < 0.1 * vdd
+    if not seen:
+        peak = z[-1]
+    return peak, low_enough and peak < 0.1 * vdd
+
+
+def turnaround_one(gate, sizes, corner, load, folder, name, z_fall, extra=0.0):
+    t0 = null_time(load)
+    start = max(z_fall + extra - RAMP / 2, t0 + RAMP)
+    wave = null_fall(gate, sizes, corner, load, folder, again=(name, start))
+    return rebound(wave["time"], wave["v(z)"], z_fall, CORNERS[corner][1])
 
 
 def turnaround(gate, sizes, corner, load, folder, extra=0.0):
-    """Recovery run, then A rises again with its 50% point at Z's 50% fall
-    (plus extra). Returns recovery, the peak of any rebound of Z (else its final
-    value), and whether Z went below 10% VDD without a rebound above it."""
-    vdd = CORNERS[corner][1]
-    z_fall, recovery_time = recovery(gate, sizes, corner, load, folder / "recovery")
-    a_rise = max(z_fall + extra - RAMP / 2, null_time(load) + RAMP)
-    wave = null_fall(gate, sizes, corner, load, folder / "turnaround", a_rise=a_rise)
-    times, z = wave["time"], wave["v(z)"]
-    start = next(i for i, t in enumerate(times) if t >= z_fall)
-
-    # a rise of more than 1% VDD over the lowest value so far starts a rebound
-    lowest, peak, rebound = z[start], 0.0, False
-    for value in z[start:]:
-        lowest = min(lowest, value)
-        rebound = rebound or value - lowest > 0.01 * vdd
-        if rebound:
-            peak = max(peak, value)
-    if not rebound:
-        peak = z[-1]
-    return recovery_time, peak, min(z[start:]) < 0.1 * vdd and peak < 0.1 * vdd
+    """Recovery run, then A alone and B alone rise again with their 50% point
+    at Z's 50% fall (plus extra). Returns the recovery figures, the worse Z
+    peak of the two and whether both passed."""
+    z_fall, from_z, from_x = recovery(gate, sizes, corner, load, folder / "recovery")
+    peaks = [turnaround_one(gate, sizes, corner, load, folder / f"again_{name}", name, z_fall, extra)
+             for name in ("a", "b")]
+    return (from_z, from_x), max(p for p, _ in peaks), all(ok for _, ok in peaks)
 
 
 def contention(gate, sizes, corner, folder):
-    """NULL held, A rises at 0.5 ns and B at 1.5 ns. Returns B 50% to Z 90%."""
+    """NULL held, one input rises at 0.5 ns and the other at 1.5 ns, in both
+    orders. Returns the longer delay from the last input's 50% to Z's 90%."""
     vdd = CORNERS[corner][1]
-    a = [(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, vdd)]
-    b = [(0, 0), (1.5e-9, 0), (1.5e-9 + RAMP, vdd)]
-    body = gate_netlist(gate, sizes) + input_sources(a, b) + [f"CL z 0 {LOAD:.4g}"]
-    analysis = [".tran 1p 4n 0 5p",
-                f".meas tran tb when v(b)={vdd / 2} rise=1",
-                f".meas tran tz when v(z)={0.9 * vdd} rise=1"]
-    found = values(run(folder, deck(f"{gate} th22 contention", corner, body, analysis)), ["tb", "tz"])
-    return found["tz"] - found["tb"]
+    early = [(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, vdd)]
+    late = [(0, 0), (1.5e-9, 0), (1.5e-9 + RAMP, vdd)]
+    delays = []
+    for last, sources in (("b", (early, late)), ("a", (late, early))):
+        body = gate_netlist(gate, sizes) + input_sources(*sources) + [f"CL z 0 {LOAD:.4g}"]
+        analysis = [".tran 1p 4n 0 5p",
+                    f".meas tran tlast when v({last})={vdd / 2} rise=1",
+                    f".meas tran tz when v(z)={0.9 * vdd} rise=1"]
+        output = run(folder / f"last_{last}", deck(f"{gate} th22 contention", corner, body, analysis))
+        found = values(output, ["tlast", "tz"])
+        delays.append(found["tz"] - found["tlast"])
+    return max(delays)
 
 
 def data_delay(gate, sizes, corner, folder):
@@ -290,13 +340,14 @@ def held_inputs(state, vdd):
     """Both states are reached from NULL, Z high through a full DATA."""
     z_level, high = HELD_STATES[state]
     t = 0.2e-9
-    if z_level == 0:
-        up = [(0, 0), (t, 0), (t + RAMP, vdd)]
-        rest = [(0, 0)]
-    else:
-        up = [(0, 0), (t, 0), (t + RAMP, vdd)]
-        rest = up + [(3 * t, vdd), (3 * t + RAMP, 0)]
+    up = [(0, 0), (t, 0), (t + RAMP, vdd)]
+    rest = [(0, 0)] if z_level == 0 else up + [(3 * t, vdd), (3 * t + RAMP, 0)]
     return (up, rest) if high == "a" else (rest, up)
+
+
+def node_level(gate, node, state):
+    z_level = HELD_STATES[state][0]
+    return 1 - z_level if node == GATES[gate]["nodes"][0] else z_level
 
 
 def flips(gate, sizes, corner, node, state, current, folder):
@@ -304,8 +355,7 @@ def flips(gate, sizes, corner, node, state, current, folder):
     high node. Returns whether Z has flipped at 6 ns."""
     vdd = CORNERS[corner][1]
     z_level = HELD_STATES[state][0]
-    node_high = (z_level == 1) if node == "z" else (z_level == 0)
-    ends = f"{node} 0" if node_high else f"0 {node}"
+    ends = f"{node} 0" if node_level(gate, node, state) else f"0 {node}"
     a, b = held_inputs(state, vdd)
     body = gate_netlist(gate, sizes) + input_sources(a, b) + [
         f"CL z 0 {LOAD:.4g}",
@@ -338,16 +388,16 @@ def hold_current(gate, sizes, corner, node, state, folder, steps=10, low=0.1e-6,
 def node_drift(gate, sizes, node, state, folder):
     """Node held at its level by VH at ss. Returns capacitance (from the
     imaginary part of the AC current at 100 MHz) and the leakage that would
-    move it. The inner node is measured with its keeper cut, Z with the
-    current of its driver's off half."""
+    move it. The inner node is measured with its keeper cut. X and Z keep
+    their NOR or inverter, so for them we take the current of its off half."""
     corner = "ss"
     vdd = CORNERS[corner][1]
-    z_level, high = HELD_STATES[state]
-    level = z_level if node == "z" else 1 - z_level
+    high = HELD_STATES[state][1]
+    level = node_level(gate, node, state)
     inputs = [f"VA a 0 {vdd if high == 'a' else 0}", f"VB b 0 {vdd if high == 'b' else 0}"]
-    if node == "z":
-        body = gate_netlist(gate, sizes, probe=True)
-        leak = "i(VZN)" if level else "i(VZP)"
+    if node in ("x", "z"):
+        body = gate_netlist(gate, sizes, probe=node)
+        leak = "i(VN)" if level else "i(VP)"
     else:
         body = gate_netlist(gate, sizes, cut=True)
         leak = "i(VH)"
@@ -358,6 +408,30 @@ def node_drift(gate, sizes, node, state, folder):
                 "echo RESULT cap = $&cap", ".endc"]
     found = values(run(folder, deck(f"{gate} th22 drift", corner, body, analysis)), ["leak", "cap"])
     return found["cap"], found["leak"]
+
+
+def boundary(gate, sizes, corner, load, folder, steps=9):
+    """Earliest arrival of A or B, relative to Z's 50% fall, that still
+    passes the turnaround bench. Bisection between the input's own fall and
+    0.5 ns after Z's fall."""
+    z_fall = recovery(gate, sizes, corner, load, folder / "recovery")[0]
+
+    def passes(extra):
+        return all(turnaround_one(gate, sizes, corner, load, folder / f"again_{name}", name,
+                                  z_fall, extra)[1] for name in ("a", "b"))
+
+    low, high = null_time(load) + 2 * RAMP - z_fall, 0.5e-9
+    if passes(low):
+        return low, "<"
+    if not passes(high):
+        raise CheckFailed("fails even 0.5 ns late")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high, "="
 
 
 # sweeps and tables
@@ -399,21 +473,30 @@ def table(title, header, rows):
 
 
 def sweep(title, header, values, columns, out):
-    """columns: (label, function of value and folder) pairs; one row a value."""
+    """columns: (name, function of value and folder) pairs; one row a value."""
     tasks = {}
-    for value in values:
-        for label, function in columns:
-            folder = BUILD / "sweep" / re.sub(r"\W+", "_", f"{title[:24]}_{value}_{label}")
-            tasks[(value, label)] = (lambda f=function, v=value, d=folder: f(v, d))
+    for i, value in enumerate(values):
+        for name, function in columns:
+            folder = BUILD / "sweep" / re.sub(r"\W+", "_", f"{title[:24]}_{label(value)}_{name}")
+            tasks[(i, name)] = (lambda f=function, v=value, d=folder: f(v, d))
     results = parallel(tasks)
-    rows = [[str(value)] + [text(results[(value, label)]) for label, _ in columns]
-            for value in values]
+    rows = [[label(value)] + [text(results[(i, name)]) for name, _ in columns]
+            for i, value in enumerate(values)]
     out.append(table(title, header, rows))
+
+
+def fmt_edge(value):
+    if isinstance(value, Exception):
+        return "FAIL"
+    time, sign = value
+    return f"{'' if sign == '=' else sign}{time * 1e12:.0f}"
 
 
 def text(value):
     if isinstance(value, Exception):
         return "FAIL"
+    if isinstance(value, str):
+        return value
     if isinstance(value, tuple) and len(value) == 2:
         return fmt_hold(value)
     if isinstance(value, tuple):
@@ -421,160 +504,165 @@ def text(value):
     return fmt_ps(value)
 
 
+def proposed_columns(base):
+    def sized(changes):
+        return dict(base, **changes)
+
+    return {
+        "rec": lambda corner: lambda v, d: turnaround("proposed", sized(v), corner, LOAD, d)[0][1],
+        "turn": lambda corner: lambda v, d: turnaround("proposed", sized(v), corner, LOAD, d),
+        "early": lambda corner: lambda v, d: fmt_edge(boundary("proposed", sized(v), corner, LOAD, d)),
+        "cont": lambda corner: lambda v, d: contention("proposed", sized(v), corner, d),
+        "both": lambda corner: lambda v, d: data_delay("proposed", sized(v), corner, d),
+        "hold": lambda corner, node, state: lambda v, d: hold_current(
+            "proposed", sized(v), corner, node, state, d),
+    }
+
+
+def label(changes):
+    return " ".join(f"{value[0]}/{value[1]}" if isinstance(value, tuple) else f"{value}"
+                    for value in changes.values())
+
+
 def sweep_proposed(out):
     base = CHOSEN["proposed"]
+    column = proposed_columns(base)
 
-    def with_size(key, value):
-        return dict(base, **{key: value})
-
-    def rec(key, corner):
-        return lambda v, d: turnaround("proposed", with_size(key, v), corner, LOAD, d)[0]
-
-    def turn(key, corner):
-        return lambda v, d: turnaround("proposed", with_size(key, v), corner, LOAD, d)
-
-    def cont(key, corner):
-        return lambda v, d: contention("proposed", with_size(key, v), corner, d)
-
-    def hold(key, corner, state):
-        return lambda v, d: hold_current("proposed", with_size(key, v), corner, "n1", state, d)
-
-    def both(key, corner):
-        return lambda v, d: data_delay("proposed", with_size(key, v), corner, d)
+    grid = [{"loop_n": n, "loop_p": p} for n in (0.30, 0.42, 0.74) for p in (0.30, 0.42, 0.74)]
+    sweep("Proposed, loop NOR NMOS/PMOS width (um)",
+          ["loop n p", "rec X-N1 ss", "early tt", "early ss", "early fs125",
+           "cont sf-40", "hold X hi ss", "hold X lo ss"],
+          grid,
+          [("r", column["rec"]("ss")), ("et", column["early"]("tt")), ("es", column["early"]("ss")),
+           ("ef", column["early"]("fs_125")), ("c", column["cont"]("sf_m40")),
+           ("hh", column["hold"]("ss", "x", "z1_a")), ("hl", column["hold"]("ss", "x", "z0_a"))], out)
 
     sweep("Proposed, feedback PMOS width (um)",
-          ["fb_p", "rec tt ps", "rec ss ps", "turn ss", "turn fs125", "cont sf-40 ps",
-           "cont sf125 ps", "hold N1 hi ss uA"],
-          [0.15, 0.30, 0.42, 0.50, 0.60, 0.70],
-          [("rt", rec("fb_p", "tt")), ("rs", rec("fb_p", "ss")), ("ts", turn("fb_p", "ss")),
-           ("tf", turn("fb_p", "fs_125")), ("cc", cont("fb_p", "sf_m40")),
-           ("ch", cont("fb_p", "sf_125")), ("h", hold("fb_p", "ss", "z0_a"))], out)
-    sweep("Proposed, set NMOS width (um), contention B 50% to Z 90% (ps)",
-          ["set_n", "sf -40C", "sf 125C", "ss"],
-          [0.42, 0.60, 0.74, 0.80],
-          [(c, cont("set_n", c)) for c in ("sf_m40", "sf_125", "ss")], out)
-    sweep("Proposed, reset NMOS (W, L in um) against turnaround and both-input delay",
-          ["reset_n", "turn tt", "turn ss", "turn fs125", "AB to Z tt ps", "AB to Z ss ps"],
-          [(0.15, 0.13), (0.15, 0.20), (0.15, 0.30), (0.15, 0.40), (0.15, 0.50), (0.42, 0.13)],
-          [("tt", turn("reset_n", "tt")), ("ss", turn("reset_n", "ss")),
-           ("fs", turn("reset_n", "fs_125")), ("dt", both("reset_n", "tt")),
-           ("ds", both("reset_n", "ss"))], out)
+          ["fb_p", "rec X-N1 ss", "early ss", "early fs125", "cont sf-40", "cont sf125",
+           "hold N1 hi ss"],
+          [{"fb_p": w} for w in (0.30, 0.42, 0.50, 0.60)],
+          [("r", column["rec"]("ss")), ("es", column["early"]("ss")),
+           ("ef", column["early"]("fs_125")), ("cc", column["cont"]("sf_m40")),
+           ("ch", column["cont"]("sf_125")), ("h", column["hold"]("ss", "n1", "z0_a"))], out)
+
     sweep("Proposed, feedback NMOS width (um)",
-          ["fb_n", "rec ss ps", "turn ss", "hold N1 lo tt uA", "hold N1 lo ss uA"],
-          [0.15, 0.30, 0.42],
-          [("r", rec("fb_n", "ss")), ("t", turn("fb_n", "ss")),
-           ("ht", hold("fb_n", "tt", "z1_a")), ("hs", hold("fb_n", "ss", "z1_a"))], out)
+          ["fb_n", "rec X-N1 ss", "early ss", "early fs125", "hold N1 lo ss"],
+          [{"fb_n": w} for w in (0.15, 0.30, 0.42)],
+          [("r", column["rec"]("ss")), ("es", column["early"]("ss")),
+           ("ef", column["early"]("fs_125")), ("h", column["hold"]("ss", "n1", "z1_a"))], out)
+
+    sweep("Proposed, reset NMOS W/L (um)",
+          ["reset_n", "turn tt", "turn ss", "turn fs125", "early fs125", "AB to Z tt", "AB to Z ss"],
+          [{"reset_n": size} for size in (0.15, 0.30, 0.42, 0.74, (0.30, 0.20))],
+          [("tt", column["turn"]("tt")), ("ss", column["turn"]("ss")),
+           ("fs", column["turn"]("fs_125")), ("ef", column["early"]("fs_125")),
+           ("dt", column["both"]("tt")), ("ds", column["both"]("ss"))], out)
+
+    sweep("Proposed, set NMOS width (um), contention (ps)",
+          ["set_n", "sf -40C", "sf 125C", "ss"],
+          [{"set_n": w} for w in (0.60, 0.74)],
+          [(c, column["cont"](c)) for c in ("sf_m40", "sf_125", "ss")], out)
 
 
 def sweep_static(out):
     base = CHOSEN["static"]
 
-    def keeper(pwidth, nwidth):
+    def keeper(widths):
+        pwidth, nwidth = widths["keeper"]
         return dict(base, hold0_p=pwidth, hold0_z=pwidth, hold1_n=nwidth, hold1_z=nwidth)
 
     def hold(corner, state):
-        return lambda v, d: hold_current("static", keeper(v, v), corner, "n", state, d)
+        return lambda v, d: hold_current("static", keeper(v), corner, "n", state, d)
 
-    sweep("Static, keeper width (um, all four hold devices), hold current of N (uA)",
+    sweep("Static, keeper PMOS/NMOS width (um), least hold current of N (uA)",
           ["keeper", "ss N hi", "ss N lo", "fs125 N hi", "fs125 N lo", "tt N hi", "tt N lo",
            "cont sf-40 ps"],
-          [0.15, 0.30, 0.42, 0.60],
+          [{"keeper": pair} for pair in ((0.15, 0.15), (0.30, 0.30), (0.42, 0.30), (0.42, 0.42))],
           [(f"{c}{s}", hold(c, s)) for c in ("ss", "fs_125", "tt") for s in ("z0_a", "z1_a")]
-          + [("c", lambda v, d: contention("static", keeper(v, v), "sf_m40", d))], out)
+          + [("c", lambda v, d: contention("static", keeper(v), "sf_m40", d))], out)
 
 
 def figures(gate, out):
     sizes = CHOSEN[gate]
     root = BUILD / gate
-    node = GATES[gate]["node"]
+    nodes = GATES[gate]["nodes"]
+    loads = {"10f": LOAD, "300f": HEAVY_LOAD}
     tasks = {}
     for corner in ALL_CORNERS:
-        tasks[("turn", corner)] = (lambda c=corner: turnaround(gate, sizes, c, LOAD, root / f"turn_{c}"))
+        for name, load in loads.items():
+            tasks[("turn", name, corner)] = (
+                lambda c=corner, n=name, l=load: turnaround(gate, sizes, c, l, root / f"turn_{n}_{c}"))
+            tasks[("early", name, corner)] = (
+                lambda c=corner, n=name, l=load: boundary(gate, sizes, c, l, root / f"early_{n}_{c}"))
         tasks[("cont", corner)] = (lambda c=corner: contention(gate, sizes, c, root / f"cont_{c}"))
-        for hold_node in (node, "z"):
+        for node in nodes:
             for state in HELD_STATES:
-                tasks[("hold", corner, hold_node, state)] = (
-                    lambda c=corner, n=hold_node, s=state:
+                tasks[("hold", corner, node, state)] = (
+                    lambda c=corner, n=node, s=state:
                     hold_current(gate, sizes, c, n, s, root / f"hold_{c}_{n}_{s}"))
-    for hold_node in (node, "z"):
+    for node in nodes:
         for state in HELD_STATES:
-            tasks[("drift", hold_node, state)] = (
-                lambda n=hold_node, s=state: node_drift(gate, sizes, n, s, root / f"drift_{n}_{s}"))
+            tasks[("drift", node, state)] = (
+                lambda n=node, s=state: node_drift(gate, sizes, n, s, root / f"drift_{n}_{s}"))
     results = parallel(tasks)
+
+    # worst hold state of each node, a failed run counts as the worst
+    def least(corner, node):
+        candidates = [(results[("hold", corner, node, s)], s) for s in HELD_STATES]
+        failed = [item for item in candidates if isinstance(item[0], Exception)]
+        return failed[0] if failed else min(candidates, key=lambda item: item[0][0])
+
+    def recovery_columns(turn):
+        if isinstance(turn, Exception):
+            return ["FAIL", "FAIL"]
+        return ["-" if value is None else fmt_ps(value) for value in turn[0]]
 
     rows = []
     for corner in ALL_CORNERS:
-        turn = results[("turn", corner)]
+        turn = results[("turn", "10f", corner)]
         cont = results[("cont", corner)]
-        holds = {}
-        for hold_node in (node, "z"):
-            candidates = [results[("hold", corner, hold_node, s)] for s in HELD_STATES]
-            failed = [c for c in candidates if isinstance(c, Exception)]
-            holds[hold_node] = failed[0] if failed else min(candidates, key=lambda v: v[0])
-        worst = min(((results[("hold", corner, n, s)], n, s) for n in (node, "z") for s in HELD_STATES
-                     if not isinstance(results[("hold", corner, n, s)], Exception)),
-                    key=lambda item: item[0][0], default=(None, "-", "-"))
         cont_text = fmt_ps(cont)
         if not isinstance(cont, Exception):
             cont_text += " pass" if cont <= 1e-9 else " FAIL"
-        rows.append([corner,
-                     fmt_ps(turn[0]) if gate == "proposed" and not isinstance(turn, Exception) else "-",
-                     fmt_turn(turn), cont_text, fmt_hold(holds[node]), fmt_hold(holds["z"]),
-                     f"{worst[1]} {worst[2]}"])
-    out.append(table(f"{gate.capitalize()} TH22 with chosen sizes, load 10 fF",
-                     ["corner", "recovery ps", "turnaround (Z peak)", "contention ps",
-                      f"hold {node} uA", "hold Z uA", "least held"], rows))
+        holds = []
+        for node in nodes:
+            value, state = least(corner, node)
+            holds.append(f"{fmt_hold(value)} {state}")
+        rows.append([corner, *recovery_columns(turn), fmt_turn(turn),
+                     fmt_edge(results[("early", "10f", corner)]), cont_text, *holds])
+    out.append(table(f"{gate} TH22, chosen sizes, 10 fF on Z",
+                     ["corner", "rec Z-N1 ps", "rec X-N1 ps", "turnaround (Z peak)", "earliest ps",
+                      "contention ps", *(f"hold {node} uA" for node in nodes)], rows))
 
     rows = []
+    for corner in ALL_CORNERS:
+        turn = results[("turn", "300f", corner)]
+        rows.append([corner, *recovery_columns(turn), fmt_turn(turn),
+                     fmt_edge(results[("early", "300f", corner)])])
+    out.append(table(f"{gate} TH22, chosen sizes, 300 fF on Z",
+                     ["corner", "rec Z-N1 ps", "rec X-N1 ps", "turnaround (Z peak)", "earliest ps"], rows))
+
+    # the first state of a node to show a cut keeper sets its drift
+    rows = []
     longest = 0.0
-    for hold_node in (node, "z"):
+    for node in nodes:
         shortest = None
         for state in HELD_STATES:
-            value = results[("drift", hold_node, state)]
+            value = results[("drift", node, state)]
             if isinstance(value, Exception):
-                rows.append([hold_node, state, "FAIL", "FAIL", "FAIL"])
+                rows.append([node, state, "FAIL", "FAIL", "FAIL"])
                 shortest = math.inf
                 continue
             cap, leak = value
             drift = cap * 0.5 / leak if leak > 0 else math.inf
-            rows.append([hold_node, state, f"{cap * 1e15:.2f}", f"{leak * 1e12:.3g}",
+            rows.append([node, state, f"{cap * 1e15:.2f}", f"{leak * 1e12:.3g}",
                          f"{drift * 1e6:.3g}" if drift < 1 else ">1e6"])
             shortest = drift if shortest is None else min(shortest, drift)
         longest = max(longest, shortest)
-    out.append(table(f"{gate.capitalize()} drift at ss 1.08 V 125 C, keeper cut",
+    out.append(table(f"{gate} TH22 drift at ss 1.08 V 125 C, keeper cut",
                      ["node", "state", "C fF", "leak pA", "drift 0.5 V us"], rows))
     step = "FAIL" if math.isinf(longest) else f"{math.ceil(longest * 10 * 1e9 / 1000) * 1000:.0f}"
-    out.append(f"{gate} step_ns >= 10 x longest of the per-node shortest drifts: {step}\n")
-
-
-def heavy_load(out):
-    sizes = CHOSEN["proposed"]
-    root = BUILD / "proposed_300f"
-    results = parallel({c: (lambda c=c: turnaround("proposed", sizes, c, HEAVY_LOAD, root / c))
-                        for c in ("ss", "fs_125", "tt")})
-    rows = []
-    for corner, value in results.items():
-        late = "-"
-        if not isinstance(value, Exception) and not value[2]:
-            late = fmt_ps(late_arrival(sizes, corner, root / f"{corner}_late"))
-        rows.append([corner, fmt_ps(value[0]) if not isinstance(value, Exception) else "FAIL",
-                     fmt_turn(value), late])
-    out.append(table("Proposed turnaround at 300 fF on Z",
-                     ["corner", "recovery ps", "turnaround (Z peak)", "A delay to pass ps"], rows))
-
-
-def late_arrival(sizes, corner, folder, steps=8):
-    """Smallest delay of A's 50% point after Z's 50% fall that passes."""
-    low, high = 0.0, 2e-9
-    if not turnaround("proposed", sizes, corner, HEAVY_LOAD, folder, extra=high)[2]:
-        raise CheckFailed("fails even 2 ns late")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if turnaround("proposed", sizes, corner, HEAVY_LOAD, folder, extra=middle)[2]:
-            high = middle
-        else:
-            low = middle
-    return high
+    out.append(f"{gate} step_ns, ten times the longest of the per-node shortest drifts: {step}\n")
 
 
 def main():
@@ -589,17 +677,15 @@ def main():
     if not args.skip_sweeps:
         sweep_proposed(out)
         sweep_static(out)
-    for gate in () if args.only_sweeps else ("proposed", "static"):
-        out.append(f"{gate.capitalize()} TH22 with the chosen sizes\n"
+    for gate in () if args.only_sweeps else GATES:
+        out.append(f"{gate} TH22 with the chosen sizes\n"
                    + "\n".join(gate_netlist(gate, CHOSEN[gate])) + "\n")
         figures(gate, out)
-    if not args.only_sweeps:
-        heavy_load(out)
 
-    text = "\n".join(out)
-    print(text)
+    report = "\n".join(out)
+    print(report)
     BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / ("th22_sweeps.txt" if args.only_sweeps else "th22_results.txt")).write_text(text)
+    (BUILD / ("th22_sweeps.txt" if args.only_sweeps else "th22_results.txt")).write_text(report)
 
 
 if __name__ == "__main__":

@@ -25,3 +25,16 @@ def own_reference(table_text):
 @pytest.fixture(scope="session")
 def table_rules(table_text, own_reference):
     return rules.parse(table_text, own_reference)
+
+
+@pytest.fixture(scope="session")
+def gds_dir(tmp_path_factory, table_rules):
+    """Every library cell drawn by its layout script."""
+    from flightcells import library
+    from flightcells.cells import CELLS
+
+    folder = tmp_path_factory.mktemp("gds")
+    for cell in library.CELLS:
+        assert cell.name in CELLS, f"{cell.name} has no layout script"
+        CELLS[cell.name](table_rules).write(folder / f"{cell.name}.gds")
+    return folder

@@ -58,7 +58,7 @@ def test_unknown_section(table_text, own_reference):
 
 
 def test_missing_template_value(table_text, own_reference):
-    text = edit(table_text, "nmos_width = 0.80\n", "")
+    text = edit(table_text, "nmos_width = 0.74\n", "")
     with pytest.raises(RuleError, match="no template value 'nmos_width'"):
         rules.parse(text, own_reference)
 
@@ -73,7 +73,7 @@ def test_missing_hardening_rule(table_text, own_reference):
 
 @pytest.mark.parametrize("old, new, message", [
     ("site_width = 0.48", 'site_width = "0.48"', r"template.site_width: '0.48' is not a number"),
-    ("height = 5.04", "height = nan", "template.height: nan is not a length"),
+    ("height = 5.88", "height = nan", "template.height: nan is not a length"),
     ('"ring.width" = 0.30', '"ring.width" = -0.30', "hardening rule ring.width: -0.3 is not a length"),
     ('"Act.a" = { min = 0.15 }', '"Act.a" = { min = "0.15" }', "kit rule Act.a: '0.15' is not a number"),
     ('"Act.a" = { min = 0.15 }', '"Act.a" = { least = 0.15 }', "kit rule Act.a: write one of"),

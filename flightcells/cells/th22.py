@@ -1,145 +1,146 @@
 """fc_th22_1 (proposed topology) and fcs_th22_1 (static topology)."""
 
-from ..template import Gate, Node, Strip, crossunder, horizontal, new_cell, rail_drop, snap, vertical
+from .. import cdl
+from ..template import Gate, Node, Strip, crossunder, gate, horizontal, new_cell, rail_drop, snap, vertical
 
-# device widths in um, from the sizing sweep
-PROPOSED = {
-    "set": 0.74,
-    "reset_n": 0.30,
-    "reset_p": 0.60,
-    "nor_n": 0.74,
-    "nor_p": 1.12,
-    "keeper_n": 0.30,
-    "keeper_p": 0.30,
-}
+def fc_th22_1(rules):
+    """Both bands put the inputs left, then N1, the loop node X and Z.
 
-
-def fc_th22_1(rules, size=PROPOSED):
+    Columns cross the rings in the order A, N2, B, N1, X, Z. N2 reaches its
+    NOR gates in poly under the channel (NMOS side) and along the band track
+    (PMOS side); X reaches its feedback gate along the NMOS band track.
+    """
     canvas, t = new_cell(rules, "fc_th22_1")
-    sites = 12
-    t.frame(canvas, sites, islands=[0.24, 5.2])
+    d = cdl.devices("fc_th22_1")
+    r = rules
     x0 = t.inset
-    w = size
+    space = r["M1.b"] + r["M1.a"]
 
-    # NMOS: reset pull-down, NOR pull-down, keeper, set stack
     nmos = Strip(t, "n", x0, [
         Node("VSS", 1),
-        Gate("A", w["reset_n"], pad=-0.235),
+        gate(d["MNRA"], row=2, bar="A"),
         Node("N2", 1),
-        Gate("B", w["reset_n"], row=2, bar="B"),
+        gate(d["MNRB"], bar="B"),
         Node("VSS", 1),
-        Gate("N2", w["nor_n"], pad=-0.085),
+        gate(d["MNSB"], bar="B"),
+        Node("x1", length=0.30),
+        gate(d["MNSA"], row=2, bar="A"),
+        Node("N1", 1, side="inner"),
+        gate(d["MNF"], pad=0.085),
+        Node("VSS", 1, length=r["node.spacing"] - 0.26),
+        gate(d["MNL1"], row=2, bar="N1"),
+        Node("X", 1, side="inner"),
+        gate(d["MNL2"], bar="N2"),
+        Node("VSS", 1),
+        gate(d["MNO2"], bar="N2"),
         Node("Z", 2, side="inner"),
-        Gate("N1", w["nor_n"], pad=0.085),
-        Node("VSS", 1, length=0.52),
-        Gate("Z", w["keeper_n"], pad=-0.085),
-        Node("N1", 1),
-        Gate("B", w["set"], row=2, bar="B"),
-        Node("x1", length=0.35),
-        Gate("A", w["set"]),
+        gate(d["MNO1"], row=2, bar="N1"),
         Node("VSS", 1),
-    ], bars={"B": t.track_x(2)})
-    nmos.draw(canvas)
-    for node in nmos.nodes:
-        if node.net == "VSS":
-            rail_drop(canvas, t, node, "n")
-    e_n2, e_z, e_n1 = nmos.nodes[1], nmos.nodes[3], nmos.nodes[5]
-    g_a1, g_n2, g_n1, g_z, g_a2 = (nmos.gates[k] for k in (0, 2, 3, 4, 6))
+    ], bars={"A": 0.0, "B": 0.0, "N1": 0.0, "N2": 0.0})
+    e = nmos.nodes
+    g = nmos.gates
+    nmos.bars.update({"B": e[2].x, "N1": snap(g[5].x - 0.085), "N2": e[7].x})
 
-    # PMOS: reset stack, then the NOR pull-up in two stacks and the keeper
     reset = Strip(t, "p", x0, [
         Node("VDD", 1),
-        Gate("A", w["reset_p"], pad=-0.235),
-        Node("y0", length=0.38),
-        Gate("B", w["reset_p"], pad=-0.265, row=2),
-        Node("N2", 1, side="inner"),
+        gate(d["MPRA"], pad=-0.085),
+        Node("y0", length=0.60),
+        gate(d["MPRB"], pad=0.085),
+        Node("N2", 1),
     ])
-    start = snap(reset.right + rules["Act.b"])
-    nor = Strip(t, "p", start, [
-        Node("VDD", 1),
-        Gate("N1", w["nor_p"], row=2, bar="N1"),
-        Node("y1", length=0.35),
-        Gate("N2", w["nor_p"], pad=-0.085, bar="N2"),
-        Node("Z", 1, side="inner"),
-        Gate("N2", w["nor_p"], bar="N2"),
-        Node("y2", length=0.35),
-        Gate("N1", w["nor_p"], row=2, bar="N1"),
-        Node("VDD", 1),
-        Gate("Z", w["keeper_p"], pad=-0.085),
+    loop = Strip(t, "p", snap(reset.right + r["Act.b"]), [
         Node("N1", 1, side="inner"),
-    ], bars={"N1": 3.715, "N2": 2.88})
-    reset.draw(canvas)
-    rail_drop(canvas, t, reset.nodes[0], "p")
-    p_n2 = reset.nodes[2]
-    p_a, p_b = reset.gates
+        gate(d["MPF"], pad=0.085),
+        Node("VDD", 1),
+        gate(d["MPL1"], row=2, bar="N1"),
+        Node("w", length=0.35),
+        gate(d["MPL2"], pad=-0.085),
+        Node("X", 1, side="inner"),
+    ], bars={"N1": None})
+    out = Strip(t, "p", snap(loop.right + r["Act.b"]), [
+        Node("VDD", 1),
+        gate(d["MPO1A"], row=2, bar="N1"),
+        Node("y1", length=0.35),
+        gate(d["MPO2A"], pad=-0.085, bar="N2"),
+        Node("Z", 1, side="inner"),
+        gate(d["MPO2B"], bar="N2"),
+        Node("y2", length=0.35),
+        gate(d["MPO1B"], row=2, bar="N1"),
+        Node("VDD", 1),
+    ], bars={"N1": 0.0, "N2": 0.0})
+    out.bars.update({"N1": None, "N2": out.gates[1].pad_x})
 
-    # the N1 bar reaches under the keeper to the N1 drain
-    p_n1 = nor.nodes[5]
-    nor.bars["N1"] = 3.715
-    nor.draw(canvas)
-    for node in nor.nodes:
-        if node.net == "VDD":
-            rail_drop(canvas, t, node, "p")
-    p_z = nor.nodes[2]
-    p_keep = nor.gates[4]
+    nmos.bars["A"] = reset.gates[0].pad_x
+    sites = int(-(-(max(nmos.right, out.right) + t.inset) // t.site))
+    width = t.width(sites)
+    for strip in (nmos, reset, loop, out):
+        strip.draw(canvas)
+        for node in strip.nodes:
+            if node.net in ("VSS", "VDD"):
+                rail_drop(canvas, t, node, strip.kind)
+
+    # the PMOS N1 bar runs under the keeper to the N1 drain
     half = t.pad / 2
-    bar_y = t.ppad[1]
-    canvas.box("GatPoly", nor.gates[3].pad_x, bar_y - half, p_n1.x + half, bar_y + half)
-    canvas.contact(p_n1.x, bar_y)
-    vertical(canvas, "N1", p_n1.x, bar_y - 0.13, p_n1.metal[1])
+    n1_drain = loop.nodes[0]
+    y2 = t.ppad[1]
+    canvas.box("GatPoly", n1_drain.x - half, y2 - half, out.gates[3].pad_x + half, y2 + half)
+    canvas.contact(n1_drain.x, y2)
+    canvas.box("GatPoly", n1_drain.x - half, y2 - half, n1_drain.x + half, y2 + half)
 
-    # NMOS band track: N2 drain to the N2 gate, Z drain to the keeper gate
-    tn = t.track_n
-    vertical(canvas, "N2", e_n2.x, e_n2.metal[0], tn)
-    horizontal(canvas, "N2", tn, e_n2.x, g_n2.pad_x)
-    vertical(canvas, "N2", g_n2.pad_x, tn, t.channel[0])
-    horizontal(canvas, "Z", tn, e_z.x, g_z.pad_x)
-    vertical(canvas, "Z", g_z.pad_x, tn, g_z.pad_y)
+    # NMOS band track: X drain to the keeper gate
+    tn, tp = t.track_n, t.track_p
+    keeper = g[4]
+    vertical(canvas, "X", keeper.pad_x, tn, keeper.pad_y)
+    horizontal(canvas, "X", tn, keeper.pad_x, e[6].x)
+    vertical(canvas, "X", e[6].x, e[6].metal[0], tn)
 
-    # PMOS band track: N2 drain to the N2 bar, Z drain to the keeper gate
-    tp = t.track_p
-    n2_bar = nor.bars["N2"]
-    vertical(canvas, "N2", p_n2.x, t.channel[0], tp)
-    horizontal(canvas, "N2", tp, p_n2.x, n2_bar)
-    vertical(canvas, "N2", n2_bar, t.ppad[0], tp)
-    vertical(canvas, "Z", p_z.x, t.channel[1], tp)
-    horizontal(canvas, "Z", tp, p_z.x, p_keep.pad_x)
-    vertical(canvas, "Z", p_keep.pad_x, p_keep.pad_y, tp)
+    # PMOS band track: N2 from the reset drain to both NOR gate pairs
+    n2_drain = reset.nodes[2]
+    n2_loop = loop.gates[2]
+    n2_bar = out.bars["N2"]
+    vertical(canvas, "N2", n2_drain.x, tp, n2_drain.metal[1])
+    horizontal(canvas, "N2", tp, reset.nodes[1].x, n2_bar)
+    vertical(canvas, "N2", n2_loop.pad_x, n2_loop.pad_y, tp)
+    vertical(canvas, "N2", n2_bar, out.gates[1].pad_y, tp)
 
-    # channel
+    # columns cross the rings in the same order in both bands; nets that
+    # move left jog lower the further left they lie
     low, mid, high = t.channel
-    vertical(canvas, "A", g_a1.pad_x, g_a1.pad_y, p_a.pad_y)
-    vertical(canvas, "B", t.track_x(2), t.npad[1], p_b.pad_y)
-    horizontal(canvas, "N2", low, g_n2.pad_x, p_n2.x)
-    vertical(canvas, "Z", e_z.x, e_z.metal[0], mid)
-    horizontal(canvas, "Z", mid, e_z.x, p_z.x)
-    vertical(canvas, "N1", g_n1.pad_x, g_n1.pad_y, low)
-    vertical(canvas, "N1", e_n1.x, e_n1.metal[0], low)
-    horizontal(canvas, "N1", low, g_n1.pad_x, 3.715)
-    vertical(canvas, "N1", 3.715, low, t.ppad[1])
-    vertical(canvas, "A", g_a2.pad_x, g_a2.pad_y, t.cross)
-    crossunder(canvas, t, "A", g_a1.pad_x, g_a2.pad_x)
+    n2_top = reset.nodes[1].x
+    columns = [
+        ("A", nmos.bars["A"], t.npad[1], reset.gates[0].pad_x, t.ppad[0], mid),
+        ("N2", e[1].x, e[1].metal[0], n2_top, tp, low),
+        ("B", nmos.bars["B"], t.npad[0], reset.gates[1].pad_x, t.ppad[0], mid),
+        ("N1", e[4].x, e[4].metal[0], n1_drain.x, n1_drain.metal[1], high),
+        ("X", e[6].x, tn, loop.nodes[3].x, loop.nodes[3].metal[1], mid),
+        ("Z", e[8].x, e[8].metal[0], out.nodes[2].x, out.nodes[2].metal[1], high),
+    ]
+    for net, xb, yb, xt, yt, jog in columns:
+        vertical(canvas, net, xb, yb, jog)
+        horizontal(canvas, net, jog, xb, xt)
+        vertical(canvas, net, xt, jog, yt)
 
-    canvas.label("TEXT", "N1", e_n1.x, e_n1.cuts[0])
-    canvas.label("TEXT", "Z", e_z.x, e_z.cuts[0])
+    # NMOS N2 gate pair to the N2 column, in poly under the channel
+    crossunder(canvas, t, "N2", n2_top, nmos.bars["N2"], flat=(False, True))
+    vertical(canvas, "N2", nmos.bars["N2"], t.npad[0], t.cross)
+
+    # N1 drain to the NMOS N1 bar, X drain to the PMOS keeper gate in row 2
+    vertical(canvas, "N1", nmos.bars["N1"], t.npad[1], low)
+    horizontal(canvas, "N1", low, e[4].x, nmos.bars["N1"])
+    keeper_p = loop.gates[0]
+    vertical(canvas, "X", keeper_p.pad_x, t.ppad[1], keeper_p.pad_y)
+    horizontal(canvas, "X", t.ppad[1], keeper_p.pad_x, loop.nodes[3].x)
+
+    t.frame(canvas, sites, ptap=[0.24, snap(width - 0.24)], ntap=[0.24, snap(width - 0.24)])
+    canvas.label("TEXT", "N1", e[4].x, e[4].cuts[0])
+    canvas.label("TEXT", "X", e[6].x, e[6].cuts[0])
     t.pins(canvas, ["A", "B", "Z"], sites)
     canvas.port("VDD", t.track_x(0), t.height)
     canvas.port("VSS", t.track_x(0), 0)
     return canvas
 
 
-
-STATIC = {
-    "set": 0.74,
-    "reset": 0.74,
-    "hold_n": 0.30,
-    "hold_p": 0.30,
-    "out_n": 0.74,
-    "out_p": 1.12,
-}
-
-
-def fcs_th22_1(rules, size=STATIC):
+def fcs_th22_1(rules):
     """Both bands run: output device, set or reset stack, hold pairs.
 
     The hold networks are drawn as one series pair per input (input device,
@@ -148,30 +149,35 @@ def fcs_th22_1(rules, size=STATIC):
     canvas, t = new_cell(rules, "fcs_th22_1")
     sites = 11
     x0 = t.inset
-    w = size
+    d = cdl.devices("fcs_th22_1")
 
-    def band(kind, stack, hold, out, rail):
-        inner = "h1" if kind == "n" else "h0"
+    def band(kind):
+        n = kind == "n"
+        rail = "VSS" if n else "VDD"
+        inner = "h1" if n else "h0"
+        names = (["MNO", "MNSB", "MNSA", "MNHA", "MNHZA", "MNHZB", "MNHB"] if n else
+                 ["MPO", "MPRB", "MPRA", "MPHA", "MPHZA", "MPHZB", "MPHB"])
+        out, stack_b, stack_a, hold_a, hold_za, hold_zb, hold_b = (d[k] for k in names)
         return Strip(t, kind, x0, [
             Node("Z", 1, side="inner"),
-            Gate("N", out, pad=0.085),
+            gate(out, pad=0.085),
             Node(rail, 1),
-            Gate("B", stack, row=2, bar="B"),
-            Node("x1" if kind == "n" else "y0", length=0.35),
-            Gate("A", stack, bar="A"),
+            gate(stack_b, row=2, bar="B"),
+            Node("x1" if n else "y0", length=0.35),
+            gate(stack_a, bar="A"),
             Node("N", 1),
-            Gate("A", hold, bar="A"),
+            gate(hold_a, bar="A"),
             Node(inner + "a", length=0.35),
-            Gate("Z", hold, bar="Z"),
+            gate(hold_za, bar="Z"),
             Node(rail, 1),
-            Gate("Z", hold, bar="Z"),
+            gate(hold_zb, bar="Z"),
             Node(inner + "b", length=0.35),
-            Gate("B", hold, row=2, bar="B"),
+            gate(hold_b, row=2, bar="B"),
             Node("N", 1),
         ], bars={"A": 0.0, "B": 0.0, "Z": 0.0})
 
-    nmos = band("n", w["set"], w["hold_n"], w["out_n"], "VSS")
-    pmos = band("p", w["reset"], w["hold_p"], w["out_p"], "VDD")
+    nmos = band("n")
+    pmos = band("p")
     a_x = snap(nmos.gates[2].x - 0.085)
     b_x = nmos.nodes[4].x
     z_x = nmos.nodes[5].x
@@ -186,10 +192,10 @@ def fcs_th22_1(rules, size=STATIC):
 
     # N: its gate and both drains on the band track, in each band
     for strip, track in ((nmos, t.track_n), (pmos, t.track_p)):
-        gate = strip.gates[0]
+        inverter = strip.gates[0]
         drains = [n for n in strip.nodes if n.net == "N"]
-        horizontal(canvas, "N", track, gate.pad_x, drains[-1].x)
-        vertical(canvas, "N", gate.pad_x, gate.pad_y, track)
+        horizontal(canvas, "N", track, inverter.pad_x, drains[-1].x)
+        vertical(canvas, "N", inverter.pad_x, inverter.pad_y, track)
         for node in drains:
             vertical(canvas, "N", node.x, node.metal[0], node.metal[1])
             vertical(canvas, "N", node.x, track, node.metal[0] if strip is pmos else node.metal[1])

@@ -1,0 +1,126 @@
+"""Measures the vertical bands of drawn cells from their GDS.
+
+Rails and ring segments are read from a fill cell, device Activ, pad rows and
+wells from a gate. The figures are what the layout holds, so they can be set
+beside the template's own numbers.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import rules as rule_table
+
+DBU = 0.001
+
+
+class BandError(ValueError):
+    pass
+
+
+def _read(gds, name):
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise BandError(f"can't read {gds}: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise BandError(f"{gds} has no cell {name}")
+    return layout, cell
+
+
+def _region(layout, cell, rules, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
+
+
+def _span(boxes):
+    return (round(min(b.bottom for b in boxes) * DBU, 3), round(max(b.top for b in boxes) * DBU, 3))
+
+
+def measure(gds_dir, rules, fill="fc_fill_4", gate="fcs_th22_1"):
+    """Named y ranges in um, bottom to top."""
+    gds_dir = Path(gds_dir)
+    rows = []
+
+    layout, cell = _read(gds_dir / f"{fill}.gds", fill)
+    width = _region(layout, cell, rules, "prBoundary").bbox().width()
+    if width <= 0:
+        raise BandError(f"{fill} has no prBoundary")
+    metal = [p.bbox() for p in _region(layout, cell, rules, "Metal1").each() if p.bbox().width() >= width]
+    ties = [p.bbox() for p in _region(layout, cell, rules, "Activ").each()]
+    if len(metal) != 2 or len(ties) != 2:
+        raise BandError(f"{fill} should hold two rails and two rings, not {len(metal)} and {len(ties)}")
+    metal.sort(key=lambda b: b.bottom)
+    ties.sort(key=lambda b: b.bottom)
+    rows.append(("VSS rail, Metal1", _span([metal[0]])))
+
+    # each ring is one merged polygon; a cut at mid-cell meets its outer
+    # and inner segments
+    activ = _region(layout, cell, rules, "Activ")
+    strips = []
+    for polygon in activ.each():
+        box = polygon.bbox()
+        cut = db.Region(db.Box(box.left + (box.width() // 2) - 1, box.bottom, box.left + box.width() // 2 + 1, box.top))
+        pieces = sorted((p.bbox() for p in (activ & cut).merged().each()), key=lambda b: b.bottom)
+        strips += pieces
+    if len(strips) != 4:
+        raise BandError(f"{fill} rings cut at mid-cell give {len(strips)} segments, not 4")
+    strips.sort(key=lambda b: b.bottom)
+
+    layout_gate, cell_gate = _read(gds_dir / f"{gate}.gds", gate)
+    activ_gate = _region(layout_gate, cell_gate, rules, "Activ")
+    poly = _region(layout_gate, cell_gate, rules, "GatPoly")
+    devices = [p.bbox() for p in activ_gate.each() if not (db.Region(p) & poly).is_empty()]
+    well = _region(layout_gate, cell_gate, rules, "NWell").bbox()
+    nmos = [b for b in devices if b.top <= well.bottom]
+    pmos = [b for b in devices if b.bottom >= well.bottom]
+    if not nmos or not pmos:
+        raise BandError(f"{gate} has no device Activ in one of its bands")
+    cuts = db.Region(cell_gate.begin_shapes_rec(layout_gate.layer(*rules.layer("Cont"))))
+    pads = sorted({round(c.bbox().center().y * DBU, 3) for c in (cuts & poly).each()})
+    half = rules["Cnt.a"] / 2 + rules["Cnt.d"]
+
+    rows += [
+        ("ptap outer segment, Activ", _span([strips[0]])),
+        ("NMOS Activ", _span(nmos)),
+    ]
+    rows += [(f"gate pads, contacts at {y:.2f}", (round(y - half, 3), round(y + half, 3)))
+             for y in pads if y / DBU < well.bottom and y > 0.5]
+    rows += [
+        ("inner ptap segment, Activ", _span([strips[1]])),
+        ("NWell lower edge", (round(well.bottom * DBU, 3), round(well.bottom * DBU, 3))),
+        ("inner ntap segment, Activ", _span([strips[2]])),
+    ]
+    rows += [(f"gate pads, contacts at {y:.2f}", (round(y - half, 3), round(y + half, 3)))
+             for y in pads if y / DBU > well.bottom and y < rules["height"] - 0.5]
+    rows += [
+        ("PMOS Activ", _span(pmos)),
+        ("ntap outer segment, Activ", _span([strips[3]])),
+        ("VDD rail, Metal1", _span([metal[1]])),
+        ("NWell upper edge", (round(well.top * DBU, 3), round(well.top * DBU, 3))),
+    ]
+    return rows
+
+
+def table(rows):
+    lines = ["==============================  ======  ======",
+             "Band (y in um)                  From    To",
+             "==============================  ======  ======"]
+    for name, (low, high) in rows:
+        lines.append(f"{name:<30}  {low:6.2f}  {high:6.2f}")
+    lines.append(lines[0])
+    return "\n".join(lines)
+
+
+def main(argv):
+    gds_dir = argv[0] if argv else "build/gds"
+    try:
+        print(table(measure(gds_dir, rule_table.load())))
+    except (BandError, rule_table.RuleError) as error:
+        raise SystemExit(f"bands: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
