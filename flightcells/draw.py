@@ -64,6 +64,9 @@ class Canvas:
             self.metal.append((shape, net))
         return shape
 
+    def box_units(self, x1, y1, x2, y2):
+        return db.Box(self.units(x1), self.units(y1), self.units(x2), self.units(y2))
+
     def contact(self, x, y):
         half = self.rules["Cnt.a"] / 2
         return self.box("Cont", x - half, y - half, x + half, y + half)

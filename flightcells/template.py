@@ -118,6 +118,9 @@ class Template:
             canvas.contact(x, 0)
             canvas.contact(x, self.height)
 
+        if not solid and (islands or ptap or ntap):
+            island_pitch(r, list(islands) + list(ptap), width)
+            island_pitch(r, list(islands) + list(ntap), width)
         for x in islands:
             self.island(canvas, x, "ptap")
             self.island(canvas, x, "ntap")
@@ -146,6 +149,51 @@ class Template:
             y, net = snap((self.ntap_bottom + self.ntap_top) / 2), "VDD"
         canvas.contact(x, y)
         canvas.box("Metal1", x - w, y - h, x + w, y + h, f"{net}.island")
+
+    def place_islands(self, canvas, sites):
+        """Islands on both inner ring segments, clear of the cell's Metal1.
+
+        From the left, each island takes the furthest free place that keeps
+        the contact pitch; a flat island is tried where a tall one does not fit.
+        """
+        r = self.rules
+        width = self.width(sites)
+        pitch = r["inner_contact_pitch"]
+        step = 0.05
+        for ring in ("ptap", "ntap"):
+            y = snap(((self.ptap_bottom + self.ptap_top) if ring == "ptap" else (self.ntap_bottom + self.ntap_top)) / 2)
+            net = "VSS.island" if ring == "ptap" else "VDD.island"
+
+            def fits(x, flat):
+                w = (r["island_flat_width"] if flat else r["island_width"]) / 2
+                h = (r["island_flat_height"] if flat else r["island_height"]) / 2
+                box = canvas.box_units(x - w, y - h, x + w, y + h)
+                return canvas.clearance(box, net, canvas.units(width)) >= r["M1.b"] - 1e-9
+
+            placed, last = [], 0.0
+            while True:
+                reach = pitch / 2 if not placed else last + pitch
+                if reach >= width - 1e-9 and placed and width - last <= pitch / 2 + 1e-9:
+                    break
+                candidates = [snap(reach - k * step) for k in range(int(reach / step) + 1)]
+                choice = None
+                for x in candidates:
+                    if x <= last + 1e-9 or x >= width:
+                        continue
+                    for flat in (False, True):
+                        if fits(x, flat):
+                            choice = (x, "flat" if flat else "tall")
+                            break
+                    if choice:
+                        break
+                if choice is None:
+                    raise RuleError(f"{canvas.name}: no free place for a {ring} island before {reach:.2f} um")
+                placed.append(choice)
+                last = choice[0]
+                self.island(canvas, choice[0], ring, flat=choice[1] == "flat")
+                if width - last <= pitch / 2 + 1e-9:
+                    break
+            island_pitch(r, [x for x, _ in placed], width)
 
     def pins(self, canvas, nets, sites):
         """Via landings for signal pins on free cross points of the grid."""
@@ -442,6 +490,37 @@ def rail_drop(canvas, template, node, kind):
         canvas.box("Metal1", node.x - half, 0, node.x + half, node.metal[1], "VSS")
     else:
         canvas.box("Metal1", node.x - half, node.metal[0], node.x + half, template.height, "VDD")
+
+
+def storage_spacing(rules, strips, nets):
+    """Least distance between diffusion of two storage nodes of one device type.
+
+    Refuses a layout below node.spacing, so a cell script cannot draw one.
+    """
+    least = None
+    for kind in ("n", "p"):
+        spans = [(node.net, node.left, node.right) for strip in strips if strip.kind == kind
+                 for node in strip.nodes if node.net in nets]
+        for i, (net_a, left_a, right_a) in enumerate(spans):
+            for net_b, left_b, right_b in spans[i + 1:]:
+                if net_a == net_b:
+                    continue
+                gap = max(left_b - right_a, left_a - right_b)
+                least = gap if least is None else min(least, gap)
+    if least is not None and least < rules["node.spacing"] - 1e-9:
+        raise RuleError(f"storage nodes {nets} lie {least:.3f} um apart, under node.spacing")
+    return least
+
+
+def island_pitch(rules, xs, width):
+    """Contacts on an inner ring segment, no further apart than the pitch."""
+    pitch = rules["inner_contact_pitch"]
+    points = [0.0] + sorted(x[0] if isinstance(x, tuple) else x for x in xs) + [width]
+    gaps = [b - a for a, b in zip(points, points[1:])]
+    gaps[0] *= 2
+    gaps[-1] *= 2
+    if len(points) < 3 or max(gaps) > pitch + 1e-9:
+        raise RuleError(f"inner ring contacts at {points[1:-1]} leave more than {pitch} um between contacts")
 
 
 def vertical(canvas, net, x, y1, y2, width=0.16):

@@ -1,7 +1,8 @@
 """fc_th22_1 (proposed topology) and fcs_th22_1 (static topology)."""
 
 from .. import cdl
-from ..template import Gate, Node, Strip, crossunder, gate, horizontal, new_cell, rail_drop, snap, vertical
+from ..template import (Gate, Node, Strip, crossunder, gate, horizontal, new_cell, rail_drop, snap,
+                        storage_spacing, vertical)
 
 def fc_th22_1(rules):
     """Both bands put the inputs left, then N1, the loop node X and Z.
@@ -71,6 +72,7 @@ def fc_th22_1(rules):
     out.bars.update({"N1": None, "N2": out.gates[1].pad_x})
 
     nmos.bars["A"] = reset.gates[0].pad_x
+    storage_spacing(r, (nmos, reset, loop, out), ("N1", "X"))
     sites = int(-(-(max(nmos.right, out.right) + t.inset) // t.site))
     width = t.width(sites)
     for strip in (nmos, reset, loop, out):
@@ -131,7 +133,8 @@ def fc_th22_1(rules):
     vertical(canvas, "X", keeper_p.pad_x, t.ppad[1], keeper_p.pad_y)
     horizontal(canvas, "X", t.ppad[1], keeper_p.pad_x, loop.nodes[3].x)
 
-    t.frame(canvas, sites, ptap=[0.24, snap(width - 0.24)], ntap=[0.24, snap(width - 0.24)])
+    t.frame(canvas, sites)
+    t.place_islands(canvas, sites)
     canvas.label("TEXT", "N1", e[4].x, e[4].cuts[0])
     canvas.label("TEXT", "X", e[6].x, e[6].cuts[0])
     t.pins(canvas, ["A", "B", "Z"], sites)
@@ -178,6 +181,7 @@ def fcs_th22_1(rules):
 
     nmos = band("n")
     pmos = band("p")
+    storage_spacing(rules, (nmos, pmos), ("N", "Z"))
     a_x = snap(nmos.gates[2].x - 0.085)
     b_x = nmos.nodes[4].x
     z_x = nmos.nodes[5].x
