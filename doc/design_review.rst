@@ -1,0 +1,63 @@
+Design review
+=============
+
+This page tracks every finding against the design, from the architecture's
+own review (DR1 to DR11), from a second review of the plan, and from the
+review of the template change that moved the row to 14 tracks. Each row says
+what covers the finding now, or which later piece of work will.
+
+Architecture review
+-------------------
+
+=====  ========  =========================================  ==========================================  ==========================================
+No.    Severity  Failing case                               Fix                                         Covered by
+=====  ========  =========================================  ==========================================  ==========================================
+DR1    serious   The proposed gate recovers N1 only         Feedback PMOS at minimum length, sized for  Now: the sizing sweep of both TH22 gates
+                 through its feedback PMOS, so a partial    recovery first. Since the second review,    (``python3 sizing/th22.py``, schematic,
+                 DATA right after NULL can latch a false    a small loop NOR drives the feedback        tt, ss, sf and fs). Later: the turnaround
+                 DATA.                                      inverter, so the output load cannot delay   bench on extracted netlists, and the ring
+                                                            the recovery.                               checks of release 2.
+DR2    serious   A one-site cell or gap notches the rings   ``fc_fill_1`` and ``fc_tap_1`` draw tie     Now: the sign-off abutment check passes
+                 (Act.b, pSD.b).                            Activ and pSD solid across the site. The    every pair and flip of the seven cells.
+                                                            block flow fills every empty site.          Later: the guard check's gate,
+                                                                                                        ``fc_fill_1``, gate rows.
+DR3    serious   ``fa_stage`` as the routed block lacks     The sampler stays the routed block.         Later: the sampler block.
+                 row cells.
+DR4    minor     Row = false cells inherit the library      ``lef = ""`` or a block LEF.                Later: release 2 blocks.
+                 LEF.
+DR5    minor     The sequence configuration was never run.  ``make signoff`` runs the main, sequence    Later: the sequence and margin
+                                                            and margin configurations.                  configurations; each has a pending row.
+DR6    serious   Pending rows and the lock fail at their    Parts not built yet have rows of the        Now: ``signoff/pending`` and a run that
+                 edges.                                     project's own, keyed by release.            ends in SIGNOFF OPEN with only listed
+                                                                                                        rows open.
+DR7    minor     The pulse amplitude is not the peak.       Charge is I0 (tau_fall - tau_rise).         Later: release 3.
+DR8    minor     Metal2 tracks miss the pins.               Cells put a via landing on a cross point    Now: ``tests/test_template.py`` checks
+                                                            of x = 0.24 + 0.48 k and y = 0.42 k.        every pin. Later: ``block/pnr.tcl`` makes
+                                                                                                        its own tracks.
+DR9    serious   CI does not fit in 60 minutes.             Budgets set for 2 cores, measured.          Now: ``doc/runtime.rst``.
+DR10   serious   The set fight is worst at sf.              Set network sized against the feedback      Now: the sizing sweep at sf 1.08 V, -40 C
+                                                            PMOS at sf, -40 C and 125 C.                and 125 C. Later: the margins
+                                                                                                        configuration on extracted netlists.
+DR11   serious   A cut keeper passes nanosecond vectors.    Each threshold gate sets ``step_ns`` to     Now: ``step_ns`` in
+                                                            ten times its drift time at ss.             ``signoff/flightcells.toml`` from
+                                                                                                        ``doc/circuits.rst``. Later: the planted
+                                                                                                        keeper cuts.
+=====  ========  =========================================  ==========================================  ==========================================
+
+Second review of the plan
+-------------------------
+
+Case 1, the false-DATA race at heavy load and at fs. It held. With the
+feedback inverter driven by Z, 300 fF on Z delayed N1's recovery until after a
+partial DATA had pulled N2 down, and Z latched high at tt, ss and fs 1.08 V
+125 C (sizing run of 2026-12-19). We fixed it at the cause: a second, small
+NOR of N1 and N2 now drives the feedback inverter, and the output NOR only
+reads the state, so the loop never sees the output load. The turnaround row
+of the specification is to run at each gate's greatest Liberty load and at
+tt, ss and fs; that bench is not built yet and its pending row says so.
+
+Case 2, energy, leakage and pin capacitance with no independent check. It
+holds for the plan, and the characteriser is not built yet. Its rules are on
+the pending list: the load's CV^2 is taken out of rising-output arcs only, and
+energy, leakage and pin capacitance each get one cross-check against a second
+simulation or the kit's Liberty.
