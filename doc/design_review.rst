@@ -61,3 +61,46 @@ holds for the plan, and the characteriser is not built yet. Its rules are on
 the pending list: the load's CV^2 is taken out of rising-output arcs only, and
 energy, leakage and pin capacitance each get one cross-check against a second
 simulation or the kit's Liberty.
+
+Review of the template change
+-----------------------------
+
+The move to 14 tracks, the two rows of gate pads, the Metal1 and poly routing
+inside the cells, the static gate's hold pairs and the pin landings were
+reviewed once, against the requirements and the change alone. The review ran
+pytest, measured the drawn GDS and ran the sizing benches on schematic
+netlists.
+
+=====  ========  ==============================================  ==============================================
+No.    Severity  Finding                                         Outcome
+=====  ========  ==============================================  ==============================================
+R1     serious   Two rule-table tests still edited the 12-track  Fixed. The tests edit the current values, and
+                 values, so pytest failed and sign-off never     ``.ci/run`` calls ``make -k test``, so the
+                 ran.                                            sign-off still runs when pytest fails.
+R2     serious   The drawn TH22 used other sizes than the        Fixed. The layout scripts read every width and
+                 sizing sweep had chosen, and failed the         length from the CDL, and a test holds the CDL
+                 turnaround bench.                               to the sizes that the sweep chose.
+R3     serious   N1 and Z diffusion of the proposed TH22 lay     Fixed. The layout scripts refuse storage nodes
+                 0.78 um apart in the NMOS band, under           closer than node.spacing, and the redrawn gate
+                 node.spacing.                                   keeps N1 and X at least 1.00 um apart.
+R4     serious   The static gate's hold pairs (14 devices        Kept, and measured. A hold node shared by three
+                 instead of 12) load Z with four hold gates and  devices needs a Metal1 join across a band whose
+                 bias the comparison.                            only track already carries N. The sizing report
+                                                                 gives both forms side by side.
+R5     minor     The change note miscounted the devices.         Fixed in ``doc/circuits.rst``, which lists
+                                                                 every device.
+R6     minor     The reason for 14 tracks and its cost were not  Fixed in ``doc/template.rst``.
+                 recorded.
+R7     serious   The larger gates (TH34w2, TH44) may not route   Open. They are the next cells to be drawn on
+                 with one band track and one poly crossing, and  this template, and the layout scripts refuse
+                 no rule allows a second height step.            any drawing that breaks a rule.
+R8     minor     The inner ring contacts of the proposed TH22    Fixed. Islands are placed clear of the routing
+                 were 4.96 um apart, and inner_contact_pitch     at the pitch of ``inner_contact_pitch``, and
+                 was read by no code.                            the template refuses a wider pitch.
+R9     minor     Pins on neighbouring Metal2 tracks at one row   Open until the sampler is routed. The landing
+                 leave 0.19 um of Metal2 with Via1_YX.           fits the kit's Via1_YX and Via1_YY; with
+                                                                 Via1_YY the Metal2 pads of neighbouring pins
+                                                                 are 0.28 um apart.
+R10    minor     Strip, the width steps, the crossing and the    Fixed in ``tests/test_template.py`` and
+                 landing search had no tests.                    ``tests/test_lef.py``.
+=====  ========  ==============================================  ==============================================

@@ -1,6 +1,7 @@
 """fc_inv_1: the drive-1 inverter on the ringed template."""
 
-from ..template import Gate, Node, Strip, new_cell, rail_drop
+from .. import cdl
+from ..template import Node, Strip, gate, new_cell, rail_drop
 
 SITES = 4
 
@@ -10,8 +11,9 @@ def fc_inv_1(rules):
     width = t.frame(canvas, SITES, islands=[t.track_x(0)])
     x0 = t.inset
 
-    nmos = Strip(t, "n", x0, [Node("VSS", 2), Gate("A", 0.74, pad=-0.235), Node("Z", 2, side="inner")])
-    pmos = Strip(t, "p", x0, [Node("VDD", 3), Gate("A", 1.12, pad=-0.235), Node("Z", 3, side="inner")])
+    d = cdl.devices("fc_inv_1")
+    nmos = Strip(t, "n", x0, [Node("VSS", 2), gate(d["MN0"], pad=-0.235), Node("Z", 2, side="inner")])
+    pmos = Strip(t, "p", x0, [Node("VDD", 3), gate(d["MP0"], pad=-0.235), Node("Z", 3, side="inner")])
     nmos.draw(canvas)
     pmos.draw(canvas)
 

@@ -1,0 +1,56 @@
+import pytest
+
+from flightcells.rules import RuleError
+from flightcells.template import Node, island_pitch, storage_spacing
+
+
+class Band:
+    def __init__(self, kind, nodes):
+        self.kind = kind
+        self.nodes = nodes
+
+
+def node(net, left, right):
+    item = Node(net)
+    item.left, item.right = left, right
+    return item
+
+
+@pytest.mark.parametrize("gap, ok", [(0.995, False), (1.00, True)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_storage_spacing_limit(table_rules, gap, ok, order):
+    a, b = node("N1", 0.0, 0.4), node("X", 0.4 + gap, 1.0 + gap)
+    bands = [Band("n", [a, b][::order])]
+    if ok:
+        assert storage_spacing(table_rules, bands, ("N1", "X")) == pytest.approx(gap)
+    else:
+        with pytest.raises(RuleError, match="under node.spacing"):
+            storage_spacing(table_rules, bands, ("N1", "X"))
+
+
+def test_storage_spacing_takes_least(table_rules):
+    bands = [Band("p", [node("N1", 0, 0.4), node("X", 1.6, 2.0), node("N1", 3.2, 3.6)])]
+    assert storage_spacing(table_rules, bands, ("N1", "X")) == pytest.approx(1.2)
+    bands = [Band("p", [node("N1", 0, 0.4), node("X", 1.5, 2.0), node("N1", 3.0, 3.6)])]
+    assert storage_spacing(table_rules, bands, ("N1", "X")) == pytest.approx(1.0)
+
+
+def test_storage_spacing_other_device_type_free(table_rules):
+    bands = [Band("n", [node("N1", 0, 0.4)]), Band("p", [node("X", 0.5, 0.9)])]
+    assert storage_spacing(table_rules, bands, ("N1", "X")) is None
+
+
+@pytest.mark.parametrize("xs, width, ok", [
+    ([2.4, 7.2], 9.6, True),
+    ([2.405, 7.2], 9.6, False),
+    ([2.4, 7.205], 9.6, False),
+    ([2.4], 4.8, True),
+    ([2.4], 4.805, False),
+    ([], 1.92, False),
+])
+def test_island_pitch(table_rules, xs, width, ok):
+    if ok:
+        island_pitch(table_rules, xs, width)
+    else:
+        with pytest.raises(RuleError, match="between contacts"):
+            island_pitch(table_rules, xs, width)
