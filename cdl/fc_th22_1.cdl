@@ -8,8 +8,8 @@ MNSB X1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 * reset network, N2 = NOR(A, B)
 MPRA Y0 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MPRB N2 B Y0 VDD sg13_lv_pmos w=1.12u l=0.13u
-MNRA N2 A VSS VSS sg13_lv_nmos w=0.15u l=0.50u
-MNRB N2 B VSS VSS sg13_lv_nmos w=0.15u l=0.50u
+MNRA N2 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MNRB N2 B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * output NOR of N1 and N2, pull-up in two stacks
 MNO1 Z N1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MNO2 Z N2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
@@ -18,11 +18,11 @@ MPO2A Z N2 Y1 VDD sg13_lv_pmos w=1.12u l=0.13u
 MPO1B Y2 N1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MPO2B Z N2 Y2 VDD sg13_lv_pmos w=1.12u l=0.13u
 * loop NOR of N1 and N2
-MNL1 X N1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MNL2 X N2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MNL1 X N1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MNL2 X N2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MPL1 W N1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 MPL2 X N2 W VDD sg13_lv_pmos w=0.42u l=0.13u
 * feedback inverter
-MNF N1 X VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MNF N1 X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MPF N1 X VDD VDD sg13_lv_pmos w=0.42u l=0.13u
 .ENDS

@@ -7,10 +7,10 @@ MNSA N A X1 VSS sg13_lv_nmos w=0.74u l=0.13u
 MPRB Y0 B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MPRA N A Y0 VDD sg13_lv_pmos w=1.12u l=0.13u
 * hold1: Z high and an input high keep N low
-MNHA N A H1A VSS sg13_lv_nmos w=0.15u l=0.13u
-MNHZA H1A Z VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-MNHB N B H1B VSS sg13_lv_nmos w=0.15u l=0.13u
-MNHZB H1B Z VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MNHA N A H1A VSS sg13_lv_nmos w=0.30u l=0.13u
+MNHZA H1A Z VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MNHB N B H1B VSS sg13_lv_nmos w=0.30u l=0.13u
+MNHZB H1B Z VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * hold0: Z low and an input low keep N high
 MPHA N A H0A VDD sg13_lv_pmos w=0.42u l=0.13u
 MPHZA H0A Z VDD VDD sg13_lv_pmos w=0.42u l=0.13u

@@ -115,12 +115,12 @@ Areas
 
 Areas are width times height from the LEF, as the sign-off's ``area_um2``
 figures give them in the run ``signoff run signoff/flightcells.toml`` of
-2026-12-19 on the commit that adds this page.
+2026-12-19 on the commit that last changed the cells.
 
 ==============  =====  ==========  ===========================
 Cell            Sites  Area (um2)  Against sg13g2_and2_1 (9.07)
 ==============  =====  ==========  ===========================
-fc_th22_1          12       33.87  3.73 times
+fc_th22_1          16       45.16  4.98 times
 fcs_th22_1         11       31.05  3.42 times
 fc_inv_1            4       11.29  1.24 times
 fc_tap_1            1        2.82
@@ -131,4 +131,7 @@ fc_fill_4           4       11.29
 
 Most of the extra area goes into the two rings and their gaps: the bands
 between the NMOS and PMOS devices take 2.92 um of the 5.88 um height, and each
-cell loses 0.55 um at each side to its side segments and ring gap.
+cell loses 0.55 um at each side to its side segments and ring gap. The
+proposed TH22 is wider still, because it carries 18 devices (its output NOR
+pull-up split into two stacks, and the loop NOR that keeps the output load out
+of its feedback loop, described in ``doc/circuits.rst``).
