@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Sizing sweeps for the two TH22 gates on schematic netlists.
+"""Sizing sweeps for the TH22 gates on schematic netlists.
 
 We write one ngspice deck per run into its own folder under build/sizing, run
 ngspice in batch mode with one thread and at most four runs at a time, and read
 back .meas results, echoed values or a waveform file. A measurement that ngspice
 cannot make raises CheckFailed, and the figure that needed it is reported as a
-failure. The sweeps come first, then every figure with the chosen sizes.
+failure. The sweeps come first, then every figure with the chosen sizes for the
+proposed gate and for both forms of the static gate.
 """
 
 import argparse
@@ -65,16 +66,16 @@ PROPOSED = [
 STATIC = [
     ("XSA", "n", "a", "s1", "vss", "n", "set_n"),
     ("XSB", "s1", "b", "vss", "vss", "n", "set_n"),
-    ("XRA", "r", "a", "vdd", "vdd", "p", "reset_p"),
-    ("XRB", "n", "b", "r", "vdd", "p", "reset_p"),
+    ("XRA", "n", "a", "r", "vdd", "p", "reset_p"),
+    ("XRB", "r", "b", "vdd", "vdd", "p", "reset_p"),
     ("XHNA", "n", "a", "h1a", "vss", "n", "hold1_n"),
     ("XHNZA", "h1a", "zk1", "vss", "vss", "n", "hold1_z"),
     ("XHNB", "n", "b", "h1b", "vss", "n", "hold1_n"),
     ("XHNZB", "h1b", "zk1", "vss", "vss", "n", "hold1_z"),
-    ("XHPA", "h0a", "a", "vdd", "vdd", "p", "hold0_p"),
-    ("XHPZA", "n", "zk0", "h0a", "vdd", "p", "hold0_z"),
-    ("XHPB", "h0b", "b", "vdd", "vdd", "p", "hold0_p"),
-    ("XHPZB", "n", "zk0", "h0b", "vdd", "p", "hold0_z"),
+    ("XHPA", "n", "a", "h0a", "vdd", "p", "hold0_p"),
+    ("XHPZA", "h0a", "zk0", "vdd", "vdd", "p", "hold0_z"),
+    ("XHPB", "n", "b", "h0b", "vdd", "p", "hold0_p"),
+    ("XHPZB", "h0b", "zk0", "vdd", "vdd", "p", "hold0_z"),
     ("XON", "zn", "n", "vss", "vss", "n", "out_n"),
     ("XOP", "zp", "n", "vdd", "vdd", "p", "out_p"),
 ]

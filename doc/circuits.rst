@@ -1,0 +1,163 @@
+Circuits
+========
+
+A TH22 gate sets its output Z when both A and B are asserted, clears it when
+both have returned to zero, and holds Z in every other input state. We build it
+in two topologies on the same template: the proposed gate of the paper on
+low-power, high-speed NCL gates (section III), ``fc_th22_1``, and the static
+gate, ``fcs_th22_1``. All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at
+1.2 V, and every size below is the one in the cell's CDL, which the layout
+script reads. The sizes come from the ngspice sweeps of ``sizing/th22.py``,
+reported in ``doc/reports/sizing_th22.rst``. The output driver of each gate
+matches the kit's drive-1 cells (NMOS 0.74 um, PMOS 1.12 um).
+
+Proposed TH22
+-------------
+
+The set network pulls N1 low when A and B are both high. The reset network is
+a NOR of the inputs, so N2 is high only when both inputs are low. The output
+NOR of N1 and N2 drives Z. The state is held by a loop of a small NOR of N1
+and N2 (node X) and the feedback inverter from X back to N1::
+
+        A ──┐                      ┌── reset NOR ── N2 ─────────────┐
+        B ──┼──────────────────────┘                                │
+            │                                                       ▼
+            └── set stack (A, B in series) ── N1 ──┬──────► output NOR ──► Z
+                                                   │           ▲
+                                                   │           │ N2
+                                                   ├──► loop NOR ──► X
+                                                   │           ▲
+                                                   └── feedback inverter ◄── X
+
+When both inputs fall, N2 rises, X falls and the feedback PMOS pulls N1 high,
+while Z falls through the output NOR. When both inputs rise, the set stack
+pulls N1 low against the feedback PMOS, N2 falls, and Z and X rise; X then
+turns the feedback NMOS on and the feedback PMOS off. In every other input
+state N2 is low and the loop of the loop NOR and the feedback inverter holds
+N1 and X.
+
+The paper drives the feedback inverter from Z. We added the loop NOR because
+with heavy output load that reading failed: with 300 fF on Z, Z fell so
+slowly that N1 had not recovered when a partial DATA pulled N2 down, and Z
+latched a false DATA at tt, ss and fs (second review of the plan, case 1). The
+loop NOR reads the same N1 and N2 as the output NOR, so the output load never
+enters the loop. The storage nodes of the proposed gate are therefore N1 and
+X, and Z is a driven output.
+
+====================  ======  =====  =====  =====  ===========
+Network               Device  Drain  Gate   Source W/L (um)
+====================  ======  =====  =====  =====  ===========
+set                   MNSA    N1     A      X1     0.74/0.13
+set                   MNSB    X1     B      VSS    0.74/0.13
+reset                 MPRA    Y0     A      VDD    1.12/0.13
+reset                 MPRB    N2     B      Y0     1.12/0.13
+reset                 MNRA    N2     A      VSS    0.30/0.13
+reset                 MNRB    N2     B      VSS    0.30/0.13
+output NOR            MNO1    Z      N1     VSS    0.74/0.13
+output NOR            MNO2    Z      N2     VSS    0.74/0.13
+output NOR            MPO1A   Y1     N1     VDD    1.12/0.13
+output NOR            MPO2A   Z      N2     Y1     1.12/0.13
+output NOR            MPO1B   Y2     N1     VDD    1.12/0.13
+output NOR            MPO2B   Z      N2     Y2     1.12/0.13
+loop NOR              MNL1    X      N1     VSS    0.74/0.13
+loop NOR              MNL2    X      N2     VSS    0.74/0.13
+loop NOR              MPL1    W      N1     VDD    0.42/0.13
+loop NOR              MPL2    X      N2     W      0.42/0.13
+feedback inverter     MNF     N1     X      VSS    0.30/0.13
+feedback inverter     MPF     N1     X      VDD    0.42/0.13
+====================  ======  =====  =====  =====  ===========
+
+The paper's gate has 12 devices. Ours has 18: the output NOR's series pull-up
+is widened by its depth and split into two stacks of 1.12 um (four devices
+for two), and the loop NOR adds four. The feedback PMOS is at minimum length,
+so that N1 recovers quickly after NULL, and the set stack is then sized to
+overpower it at sf 1.08 V, -40 C and 125 C.
+
+Static TH22
+-----------
+
+The static gate keeps its state on the inverted node N, and an output
+inverter drives Z from N. Four networks meet at N::
+
+        VDD ── reset (A, B in series) ──────────────────┐
+        VDD ── hold0: (Z, A) in series ─┐               │
+        VDD ── hold0: (Z, B) in series ─┴───────────────┤
+                                                        N ──► output inverter ──► Z
+        VSS ── hold1: (Z, A) in series ─┬───────────────┤
+        VSS ── hold1: (Z, B) in series ─┘               │
+        VSS ── set (A, B in series) ────────────────────┘
+
+The set network pulls N low when both inputs are high, and the reset network
+pulls it high when both are low. Hold0 keeps N high while Z is low and some
+input is low, and hold1 keeps N low while Z is high and some input is high.
+Hold0 and hold1 are the complements of set and reset, so no two networks
+ever fight.
+
+The textbook gate draws each hold network as two input devices in parallel,
+in series with one device gated by Z (12 devices). The node between them then
+joins three devices, which a single diffusion strip cannot hold, and this
+template has no free Metal1 track to join a second piece of it. We therefore
+draw each hold network as one series pair per input, 14 devices in all, with
+the same logic. The sizing report measures both forms: the 14-device form
+loads Z with two more hold gates, and the two differ by at most 7 ps in the
+contention test and 3% in hold current.
+
+====================  ======  =====  =====  =====  ===========
+Network               Device  Drain  Gate   Source W/L (um)
+====================  ======  =====  =====  =====  ===========
+set                   MNSA    N      A      X1     0.74/0.13
+set                   MNSB    X1     B      VSS    0.74/0.13
+reset                 MPRA    N      A      Y0     1.12/0.13
+reset                 MPRB    Y0     B      VDD    1.12/0.13
+hold1                 MNHA    N      A      H1A    0.30/0.13
+hold1                 MNHZA   H1A    Z      VSS    0.30/0.13
+hold1                 MNHB    N      B      H1B    0.30/0.13
+hold1                 MNHZB   H1B    Z      VSS    0.30/0.13
+hold0                 MPHA    N      A      H0A    0.42/0.13
+hold0                 MPHZA   H0A    Z      VDD    0.42/0.13
+hold0                 MPHB    N      B      H0B    0.42/0.13
+hold0                 MPHZB   H0B    Z      VDD    0.42/0.13
+output inverter       MNO     Z      N      VSS    0.74/0.13
+output inverter       MPO     Z      N      VDD    1.12/0.13
+====================  ======  =====  =====  =====  ===========
+
+Inverter
+--------
+
+``fc_inv_1`` is the drive-1 inverter, MN0 0.74/0.13 um and MP0 1.12/0.13 um,
+as the kit's ``sg13g2_inv_1``.
+
+Held states and the logic-vector step
+-------------------------------------
+
+A storage node whose keeper is cut still holds its charge for microseconds,
+so a logic check with nanosecond vectors would pass a gate with no keeper.
+Each threshold gate therefore sets ``step_ns`` for the logic check to at
+least ten times the time that its slowest-drifting storage node needs to move
+0.5 V at ss (1.08 V, 125 C) with its keeper cut. That drift time is
+
+    t = C * 0.5 V / I
+
+where C is the node's capacitance and I the off-state leakage that discharges
+it. Both come from ngspice on the schematic at ss: I from an operating point
+with the node held by a source and the keeper cut, C from the imaginary part
+of the small-signal current at 100 MHz. Each row is the held state with the
+shortest drift.
+
+==========  ====  ====================  ======  ======  ========  ==========
+Gate        Node  Held state            C (fF)  I (pA)  Drift     step_ns
+==========  ====  ====================  ======  ======  ========  ==========
+fc_th22_1   N1    Z low, B high         5.80    126     23.1 us   231000
+fc_th22_1   X     Z high, A high        3.06    235     6.5 us
+fcs_th22_1  N     Z high, B high        6.56    869     3.8 us    44000
+fcs_th22_1  Z     Z low, A high         3.75    436     4.3 us
+==========  ====  ====================  ======  ======  ========  ==========
+
+For example, N1 of the proposed gate: 5.80 fF times 0.5 V over 126 pA is
+23.0 us (23.1 us from the unrounded figures), so the step is 231 us. The
+figures come from the run ``python3 sizing/th22.py`` of 2026-12-19, and
+``signoff/flightcells.toml`` sets these steps.
+
+X and Z keep their drivers when the keeper is cut, so for them I is the
+current of the driver's off half, and the row is a bound rather than a real
+drift. The longest drift sets the step, rounded up to a whole microsecond.
