@@ -52,7 +52,10 @@ feedback inverter driven by Z, 300 fF on Z delayed N1's recovery until after a
 partial DATA had pulled N2 down, and Z latched high at tt, ss and fs 1.08 V
 125 C (sizing run of 2026-12-19). We fixed it at the cause: a second, small
 NOR of N1 and N2 now drives the feedback inverter, and the output NOR only
-reads the state, so the loop never sees the output load. The turnaround row
+reads the state, so the loop never sees the output load. With 300 fF on Z the
+turnaround bench of ``sizing/th22.py`` now passes at tt, ss, sf and fs in both
+gates, and N1 recovers from X within 10 ps of its time at 10 fF (run of
+2026-12-19, schematic netlists). The turnaround row
 of the specification is to run at each gate's greatest Liberty load and at
 tt, ss and fs; that bench is not built yet and its pending row says so.
 
@@ -65,11 +68,12 @@ simulation or the kit's Liberty.
 Review of the template change
 -----------------------------
 
-The move to 14 tracks, the two rows of gate pads, the Metal1 and poly routing
-inside the cells, the static gate's hold pairs and the pin landings were
-reviewed once, against the requirements and the change alone. The review ran
-pytest, measured the drawn GDS and ran the sizing benches on schematic
-netlists.
+One reviewer, who saw only the requirements and the change, looked at the
+move to 14 tracks, the two rows of gate pads, the Metal1 and poly routing
+inside the cells, the static gate's hold pairs and the pin landings. The
+reviewer ran pytest, measured the drawn GDS and ran the sizing benches on
+schematic netlists, and did not rerun DRC or LVS, simulate extracted
+netlists, route a block or time CI on 2 cores.
 
 =====  ========  ==============================================  ==============================================
 No.    Severity  Finding                                         Outcome

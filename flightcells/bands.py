@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import rules as rule_table
+from .draw import open_cell
 
 DBU = 0.001
 
@@ -20,15 +21,7 @@ class BandError(ValueError):
 
 
 def _read(gds, name):
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise BandError(f"can't read {gds}: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise BandError(f"{gds} has no cell {name}")
-    return layout, cell
+    return open_cell(gds, name, BandError)
 
 
 def _region(layout, cell, rules, name):

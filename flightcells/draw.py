@@ -21,6 +21,19 @@ WIDTH_RULE = {
 }
 
 
+def open_cell(gds, name, error=RuleError):
+    """The layout and the named cell of a GDS file, or error with a clear message."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as problem:
+        raise error(f"can't read {gds}: {problem}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise error(f"{gds} has no cell {name}")
+    return layout, cell
+
+
 class Canvas:
     def __init__(self, rules, name):
         self.rules = rules
