@@ -11,7 +11,11 @@ On a fresh machine, from the top of the repository:
     make
     make test
 
-`make` draws every listed cell from the rule table and writes its views (GDS, LEF, Verilog) under `build/`. `make test` runs pytest on the product code and then the sign-off. `make views` copies rebuilt LEF and Verilog over the committed views after a change.
+`make` draws every listed cell from the rule table and writes its views (GDS, LEF, Verilog) under `build/`. `make test` runs pytest on the product code and then the sign-off.
+
+## Working on the cells
+
+The schematics in `cdl/` hold every device size, and the layout scripts read them. After a change to a cell, `make views` copies the rebuilt LEF and Verilog over the committed views, which the sign-off compares with fresh builds. `python3 sizing/th22.py` reruns the TH22 sizing sweeps, and `python3 -m flightcells.bands build/gds` prints the band table of the drawn template.
 
 ## Tools
 
