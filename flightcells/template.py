@@ -396,8 +396,6 @@ class Strip:
             low, high = self._span(item.w)
             canvas.box("Activ", x1, low, x2, high)
 
-        half = self.t.pad / 2
-        cap = r["M1.c1"] + r["Cnt.a"] / 2
         for gate in self.gates:
             for box in self._poly(gate):
                 canvas.box("GatPoly", *box)
@@ -460,7 +458,6 @@ class Strip:
         """Poly of different gates, bars apart, against Gat.b."""
         r = self.t.rules
         shapes = [(g, self._poly(g)) for g in self.gates]
-        half = self.t.pad / 2
         for name in self.bars:
             members = [g for g in self.gates if g.bar == name]
             shapes.append((members[0], [self._bar_box(name)]))

@@ -8,7 +8,7 @@ SITES = 4
 
 def fc_inv_1(rules):
     canvas, t = new_cell(rules, "fc_inv_1")
-    width = t.frame(canvas, SITES, islands=[t.track_x(0)])
+    t.frame(canvas, SITES, islands=[t.track_x(0)])
     x0 = t.inset
 
     d = cdl.devices("fc_inv_1")

@@ -1,7 +1,7 @@
 """fc_th22_1 (proposed topology) and fcs_th22_1 (static topology)."""
 
 from .. import cdl
-from ..template import (Gate, Node, Strip, crossunder, gate, horizontal, new_cell, rail_drop, snap,
+from ..template import (Node, Strip, crossunder, gate, horizontal, new_cell, rail_drop, snap,
                         storage_spacing, vertical)
 
 def fc_th22_1(rules):
@@ -15,7 +15,6 @@ def fc_th22_1(rules):
     d = cdl.devices("fc_th22_1")
     r = rules
     x0 = t.inset
-    space = r["M1.b"] + r["M1.a"]
 
     nmos = Strip(t, "n", x0, [
         Node("VSS", 1),
@@ -74,7 +73,6 @@ def fc_th22_1(rules):
     nmos.bars["A"] = reset.gates[0].pad_x
     storage_spacing(r, (nmos, reset, loop, out), ("N1", "X"))
     sites = int(-(-(max(nmos.right, out.right) + t.inset) // t.site))
-    width = t.width(sites)
     for strip in (nmos, reset, loop, out):
         strip.draw(canvas)
         for node in strip.nodes:
@@ -188,7 +186,7 @@ def fcs_th22_1(rules):
     for strip in (nmos, pmos):
         strip.bars.update({"A": a_x, "B": b_x, "Z": z_x})
         strip.draw(canvas)
-    width = t.frame(canvas, sites, islands=[0.24, snap(t.width(sites) - 0.24)])
+    t.frame(canvas, sites, islands=[0.24, snap(t.width(sites) - 0.24)])
     for strip, kind in ((nmos, "n"), (pmos, "p")):
         for node in strip.nodes:
             if node.net in ("VSS", "VDD"):
