@@ -44,6 +44,7 @@ class Canvas:
         self._layers = {}
         self.metal = []
         self.ports = {}
+        self.islands_due = False
 
     def _index(self, layer):
         if layer not in self._layers:
@@ -160,6 +161,8 @@ class Canvas:
         Other pieces of a port's net, joined to it only through poly, stay
         plain Metal1 and so become obstructions in the LEF.
         """
+        if self.islands_due:
+            raise RuleError(f"{self.name}: the inner ring segments have no contacts")
         for i, (a, net_a) in enumerate(self.metal):
             for b, net_b in self.metal[i + 1:]:
                 if net_a != net_b and a.touches(b):

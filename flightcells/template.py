@@ -75,8 +75,12 @@ class Template:
     def width(self, sites):
         return snap(sites * self.site)
 
-    def frame(self, canvas, sites, solid=False, islands=(), ptap=(), ntap=()):
-        """Rails, both rings, wells, implants and the boundary of a cell."""
+    def frame(self, canvas, sites, solid=False, islands="placed"):
+        """Rails, both rings, wells, implants and the boundary of a cell.
+
+        A cell with inner ring segments gives its island places, or
+        "placed" when it calls place_islands() once its routing is drawn.
+        """
         r = self.rules
         width = self.width(sites)
         half = self.ring / 2
@@ -118,15 +122,12 @@ class Template:
             canvas.contact(x, 0)
             canvas.contact(x, self.height)
 
-        if not solid and (islands or ptap or ntap):
-            island_pitch(r, list(islands) + list(ptap), width)
-            island_pitch(r, list(islands) + list(ntap), width)
+        canvas.islands_due = not solid and islands == "placed"
+        if solid or islands == "placed":
+            return width
+        island_pitch(r, list(islands), width)
         for x in islands:
             self.island(canvas, x, "ptap")
-            self.island(canvas, x, "ntap")
-        for x in ptap:
-            self.island(canvas, x, "ptap")
-        for x in ntap:
             self.island(canvas, x, "ntap")
         return width
 
@@ -194,6 +195,7 @@ class Template:
                 if width - last <= pitch / 2 + 1e-9:
                     break
             island_pitch(r, [x for x, _ in placed], width)
+        canvas.islands_due = False
 
     def pins(self, canvas, nets, sites):
         """Via landings for signal pins on free cross points of the grid."""

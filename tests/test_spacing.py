@@ -54,3 +54,34 @@ def test_island_pitch(table_rules, xs, width, ok):
     else:
         with pytest.raises(RuleError, match="between contacts"):
             island_pitch(table_rules, xs, width)
+
+
+def test_frame_without_islands_refused(table_rules):
+    from flightcells.template import new_cell
+
+    canvas, t = new_cell(table_rules, "bare")
+    t.frame(canvas, 12)
+    with pytest.raises(RuleError, match="no contacts"):
+        canvas.finish()
+
+
+def test_placed_islands_keep_pitch(table_rules):
+    from flightcells.template import new_cell
+
+    canvas, t = new_cell(table_rules, "wide")
+    t.frame(canvas, 24)
+    t.place_islands(canvas, 24)
+    canvas.finish()
+    islands = sorted(box.center().x / 1000 for box, net in canvas.metal if net == "VSS.island")
+    assert len(islands) == 3
+    island_pitch(table_rules, islands, t.width(24))
+
+
+def test_islands_refused_where_metal_blocks(table_rules):
+    from flightcells.template import horizontal, new_cell
+
+    canvas, t = new_cell(table_rules, "blocked")
+    t.frame(canvas, 12)
+    horizontal(canvas, "A", (t.ptap_bottom + t.ptap_top) / 2, 0.2, 5.6)
+    with pytest.raises(RuleError, match="no free place for a ptap island"):
+        t.place_islands(canvas, 12)

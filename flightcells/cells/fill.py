@@ -6,8 +6,7 @@ from ..template import new_cell, snap
 def _fill(rules, name, sites):
     canvas, t = new_cell(rules, name)
     solid = sites == 1
-    islands = [] if solid else [snap(t.width(sites) / 2)]
-    t.frame(canvas, sites, solid=solid, islands=islands)
+    t.frame(canvas, sites, solid=solid, islands=[snap(t.width(sites) / 2)])
     canvas.port("VDD", t.track_x(0), t.height)
     canvas.port("VSS", t.track_x(0), 0)
     return canvas
