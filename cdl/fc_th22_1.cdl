@@ -1,6 +1,6 @@
 * fc_th22_1: TH22, proposed topology
-* A small loop NOR (X) drives the feedback inverter, so the output load on Z
-* never delays the recovery of N1.
+* The output is an inverter from N1, outside the loop of the NOR (X) and the
+* feedback inverter, so Z falls only after N1 has recovered.
 .SUBCKT fc_th22_1 A B Z VDD VSS
 * set network
 MNSA N1 A X1 VSS sg13_lv_nmos w=0.74u l=0.13u
@@ -10,13 +10,6 @@ MPRA Y0 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MPRB N2 B Y0 VDD sg13_lv_pmos w=1.12u l=0.13u
 MNRA N2 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MNRB N2 B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-* output NOR of N1 and N2, pull-up in two stacks
-MNO1 Z N1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MNO2 Z N2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MPO1A Y1 N1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MPO2A Z N2 Y1 VDD sg13_lv_pmos w=1.12u l=0.13u
-MPO1B Y2 N1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MPO2B Z N2 Y2 VDD sg13_lv_pmos w=1.12u l=0.13u
 * loop NOR of N1 and N2
 MNL1 X N1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MNL2 X N2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
@@ -25,4 +18,7 @@ MPL2 X N2 W VDD sg13_lv_pmos w=0.42u l=0.13u
 * feedback inverter
 MNF N1 X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MPF N1 X VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* output inverter
+MNO Z N1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MPO Z N1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 .ENDS

@@ -120,7 +120,7 @@ figures give them in the run ``signoff run signoff/flightcells.toml`` of
 ==============  =====  ==========  ===========================
 Cell            Sites  Area (um2)  Against sg13g2_and2_1 (9.07)
 ==============  =====  ==========  ===========================
-fc_th22_1          16       45.16  4.98 times
+fc_th22_1          13       36.69  4.05 times
 fcs_th22_1         11       31.05  3.42 times
 fc_inv_1            4       11.29  1.24 times
 fc_tap_1            1        2.82
@@ -132,6 +132,6 @@ fc_fill_4           4       11.29
 Most of the extra area goes into the two rings and their gaps: the bands
 between the NMOS and PMOS devices take 2.92 um of the 5.88 um height, and each
 cell loses 0.55 um at each side to its side segments and ring gap. The
-proposed TH22 is wider still, because it carries 18 devices (its output NOR
-pull-up split into two stacks, and the loop NOR that keeps the output load out
-of its feedback loop, described in ``doc/circuits.rst``).
+proposed TH22 is wider still, because its 14 devices include a loop NOR and an
+output inverter that keep the output load out of its feedback loop, described
+in ``doc/circuits.rst``.

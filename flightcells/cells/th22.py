@@ -8,8 +8,8 @@ def fc_th22_1(rules):
     """Both bands put the inputs left, then N1, the loop node X and Z.
 
     Columns cross the rings in the order A, N2, B, N1, X, Z. N2 reaches its
-    NOR gates in poly under the channel (NMOS side) and along the band track
-    (PMOS side); X reaches its feedback gate along the NMOS band track.
+    loop NOR gate in poly under the channel (NMOS side) and along the band
+    track (PMOS side); X reaches its feedback gate along the NMOS band track.
     """
     canvas, t = new_cell(rules, "fc_th22_1")
     d = cdl.devices("fc_th22_1")
@@ -30,16 +30,14 @@ def fc_th22_1(rules):
         Node("VSS", 1, length=r["node.spacing"] - 0.26),
         gate(d["MNL1"], row=2, bar="N1"),
         Node("X", 1, side="inner"),
-        gate(d["MNL2"], bar="N2"),
+        gate(d["MNL2"], pad=0.085),
         Node("VSS", 1),
-        gate(d["MNO2"], bar="N2"),
+        gate(d["MNO"], row=2, bar="N1"),
         Node("Z", 2, side="inner"),
-        gate(d["MNO1"], row=2, bar="N1"),
-        Node("VSS", 1),
-    ], bars={"A": 0.0, "B": 0.0, "N1": 0.0, "N2": 0.0})
+    ], bars={"A": 0.0, "B": 0.0, "N1": 0.0})
     e = nmos.nodes
     g = nmos.gates
-    nmos.bars.update({"B": e[2].x, "N1": snap(g[5].x - 0.085), "N2": e[7].x})
+    nmos.bars.update({"B": e[2].x, "N1": snap(g[5].x - 0.085)})
 
     reset = Strip(t, "p", x0, [
         Node("VDD", 1),
@@ -59,16 +57,9 @@ def fc_th22_1(rules):
     ], bars={"N1": None})
     out = Strip(t, "p", snap(loop.right + r["Act.b"]), [
         Node("VDD", 1),
-        gate(d["MPO1A"], row=2, bar="N1"),
-        Node("y1", length=0.35),
-        gate(d["MPO2A"], pad=-0.085, bar="N2"),
+        gate(d["MPO"], row=2, bar="N1"),
         Node("Z", 1, side="inner"),
-        gate(d["MPO2B"], bar="N2"),
-        Node("y2", length=0.35),
-        gate(d["MPO1B"], row=2, bar="N1"),
-        Node("VDD", 1),
-    ], bars={"N1": 0.0, "N2": 0.0})
-    out.bars.update({"N1": None, "N2": out.gates[1].pad_x})
+    ], bars={"N1": None})
 
     nmos.bars["A"] = reset.gates[0].pad_x
     storage_spacing(r, (nmos, reset, loop, out), ("N1", "X"))
@@ -83,7 +74,7 @@ def fc_th22_1(rules):
     half = t.pad / 2
     n1_drain = loop.nodes[0]
     y2 = t.ppad[1]
-    canvas.box("GatPoly", n1_drain.x - half, y2 - half, out.gates[3].pad_x + half, y2 + half)
+    canvas.box("GatPoly", n1_drain.x - half, y2 - half, out.gates[0].pad_x + half, y2 + half)
     canvas.contact(n1_drain.x, y2)
     canvas.box("GatPoly", n1_drain.x - half, y2 - half, n1_drain.x + half, y2 + half)
 
@@ -94,14 +85,12 @@ def fc_th22_1(rules):
     horizontal(canvas, "X", tn, keeper.pad_x, e[6].x)
     vertical(canvas, "X", e[6].x, e[6].metal[0], tn)
 
-    # PMOS band track: N2 from the reset drain to both NOR gate pairs
+    # PMOS band track: N2 from the reset drain to the loop NOR gate
     n2_drain = reset.nodes[2]
     n2_loop = loop.gates[2]
-    n2_bar = out.bars["N2"]
     vertical(canvas, "N2", n2_drain.x, tp, n2_drain.metal[1])
-    horizontal(canvas, "N2", tp, reset.nodes[1].x, n2_bar)
+    horizontal(canvas, "N2", tp, reset.nodes[1].x, n2_loop.pad_x)
     vertical(canvas, "N2", n2_loop.pad_x, n2_loop.pad_y, tp)
-    vertical(canvas, "N2", n2_bar, out.gates[1].pad_y, tp)
 
     # columns cross the rings in the same order in both bands; nets that
     # move left jog lower the further left they lie
@@ -113,16 +102,17 @@ def fc_th22_1(rules):
         ("B", nmos.bars["B"], t.npad[0], reset.gates[1].pad_x, t.ppad[0], mid),
         ("N1", e[4].x, e[4].metal[0], n1_drain.x, n1_drain.metal[1], high),
         ("X", e[6].x, tn, loop.nodes[3].x, loop.nodes[3].metal[1], mid),
-        ("Z", e[8].x, e[8].metal[0], out.nodes[2].x, out.nodes[2].metal[1], high),
+        ("Z", e[8].x, e[8].metal[0], out.nodes[1].x, out.nodes[1].metal[1], high),
     ]
     for net, xb, yb, xt, yt, jog in columns:
         vertical(canvas, net, xb, yb, jog)
         horizontal(canvas, net, jog, xb, xt)
         vertical(canvas, net, xt, jog, yt)
 
-    # NMOS N2 gate pair to the N2 column, in poly under the channel
-    crossunder(canvas, t, "N2", n2_top, nmos.bars["N2"], flat=(False, True))
-    vertical(canvas, "N2", nmos.bars["N2"], t.npad[0], t.cross)
+    # NMOS loop NOR gate to the N2 column, in poly under the channel
+    n2_gate = g[6]
+    crossunder(canvas, t, "N2", n2_top, n2_gate.pad_x)
+    vertical(canvas, "N2", n2_gate.pad_x, n2_gate.pad_y, t.cross)
 
     # N1 drain to the NMOS N1 bar, X drain to the PMOS keeper gate in row 2
     vertical(canvas, "N1", nmos.bars["N1"], t.npad[1], low)
