@@ -13,9 +13,8 @@ SPEC.loader.exec_module(sizing)
 NAMES = {
     "fc_th22_1": ("proposed", {
         "XSA": "MNSA", "XSB": "MNSB", "XRPA": "MPRA", "XRPB": "MPRB", "XRNA": "MNRA", "XRNB": "MNRB",
-        "XON1": "MNO1", "XON2": "MNO2", "XOP1": "MPO1A", "XOP2": "MPO2A", "XOP3": "MPO1B",
-        "XOP4": "MPO2B", "XLN1": "MNL1", "XLN2": "MNL2", "XLP1": "MPL1", "XLP2": "MPL2",
-        "XFP": "MPF", "XFN": "MNF"}),
+        "XLN1": "MNL1", "XLN2": "MNL2", "XLP1": "MPL1", "XLP2": "MPL2", "XFP": "MPF", "XFN": "MNF",
+        "XON": "MNO", "XOP": "MPO"}),
     "fcs_th22_1": ("static", {
         "XSA": "MNSA", "XSB": "MNSB", "XRA": "MPRA", "XRB": "MPRB", "XHNA": "MNHA", "XHNZA": "MNHZA",
         "XHNB": "MNHB", "XHNZB": "MNHZB", "XHPA": "MPHA", "XHPZA": "MPHZA", "XHPB": "MPHB",
