@@ -15,34 +15,34 @@ Proposed TH22
 -------------
 
 The set network pulls N1 low when A and B are both high. The reset network is
-a NOR of the inputs, so N2 is high only when both inputs are low. The output
-NOR of N1 and N2 drives Z. The state is held by a loop of a small NOR of N1
-and N2 (node X) and the feedback inverter from X back to N1::
+a NOR of the inputs, so N2 is high only when both inputs are low. The state is
+held by a loop of a NOR of N1 and N2 (node X) and the feedback inverter from X
+back to N1. This loop is the paper's gate. The output inverter drives Z from
+N1, outside the loop::
 
-        A ──┐                      ┌── reset NOR ── N2 ─────────────┐
-        B ──┼──────────────────────┘                                │
-            │                                                       ▼
-            └── set stack (A, B in series) ── N1 ──┬──────► output NOR ──► Z
-                                                   │           ▲
-                                                   │           │ N2
-                                                   ├──► loop NOR ──► X
-                                                   │           ▲
-                                                   └── feedback inverter ◄── X
+        A ──┬── reset NOR ── N2 ───────────────┐
+        B ──┤                                  ▼
+            └── set stack (A, B in series) ── N1 ──► loop NOR ──► X
+                                               ▲  │               │
+                                               │  └─► output inverter ──► Z
+                                               └─── feedback inverter ◄──┘
 
-When both inputs fall, N2 rises, X falls and the feedback PMOS pulls N1 high,
-while Z falls through the output NOR. When both inputs rise, the set stack
-pulls N1 low against the feedback PMOS, N2 falls, and Z and X rise; X then
-turns the feedback NMOS on and the feedback PMOS off. In every other input
-state N2 is low and the loop of the loop NOR and the feedback inverter holds
-N1 and X.
+When both inputs fall, N2 rises, X falls, the feedback PMOS pulls N1 high and
+only then does the output inverter pull Z low. When both inputs rise, the set
+stack pulls N1 low against the feedback PMOS, Z rises through the output
+inverter, N2 falls and X rises; X then turns the feedback NMOS on and the
+feedback PMOS off. In every other input state N2 is low and the loop holds N1
+and X.
 
-The paper drives the feedback inverter from Z. We added the loop NOR because
-with heavy output load that reading failed: with 300 fF on Z, Z fell so
-slowly that N1 had not recovered when a partial DATA pulled N2 down, and Z
-latched a false DATA at tt, ss and fs (second review of the plan, case 1). The
-loop NOR reads the same N1 and N2 as the output NOR, so the output load never
-enters the loop. The storage nodes of the proposed gate are therefore N1 and
-X, and Z is a driven output.
+The paper takes Z from the NOR itself, so the output load sits inside the
+loop. With 300 fF on Z that gate latched a false DATA at tt, ss and fs: Z fell
+so slowly that N1 had not recovered when a partial DATA pulled N2 down (second
+review of the plan, case 1). A first fix gave the loop its own small NOR and
+kept an output NOR beside it, and then failed the other way at 1 fF, because
+the output NOR let Z fall before X. Driving Z from N1 orders the events by
+construction: Z cannot fall before N1 has crossed the output inverter's
+threshold, at any load. The storage nodes of the proposed gate are N1 and X,
+and Z is a driven output.
 
 ====================  ======  =====  =====  =====  ===========
 Network               Device  Drain  Gate   Source W/L (um)
@@ -53,25 +53,20 @@ reset                 MPRA    Y0     A      VDD    1.12/0.13
 reset                 MPRB    N2     B      Y0     1.12/0.13
 reset                 MNRA    N2     A      VSS    0.30/0.13
 reset                 MNRB    N2     B      VSS    0.30/0.13
-output NOR            MNO1    Z      N1     VSS    0.74/0.13
-output NOR            MNO2    Z      N2     VSS    0.74/0.13
-output NOR            MPO1A   Y1     N1     VDD    1.12/0.13
-output NOR            MPO2A   Z      N2     Y1     1.12/0.13
-output NOR            MPO1B   Y2     N1     VDD    1.12/0.13
-output NOR            MPO2B   Z      N2     Y2     1.12/0.13
 loop NOR              MNL1    X      N1     VSS    0.74/0.13
 loop NOR              MNL2    X      N2     VSS    0.74/0.13
 loop NOR              MPL1    W      N1     VDD    0.42/0.13
 loop NOR              MPL2    X      N2     W      0.42/0.13
 feedback inverter     MNF     N1     X      VSS    0.30/0.13
 feedback inverter     MPF     N1     X      VDD    0.42/0.13
+output inverter       MNO     Z      N1     VSS    0.74/0.13
+output inverter       MPO     Z      N1     VDD    1.12/0.13
 ====================  ======  =====  =====  =====  ===========
 
-The paper's gate has 12 devices. Ours has 18: the output NOR's series pull-up
-is widened by its depth and split into two stacks of 1.12 um (four devices
-for two), and the loop NOR adds four. The feedback PMOS is at minimum length,
-so that N1 recovers quickly after NULL, and the set stack is then sized to
-overpower it at sf 1.08 V, -40 C and 125 C.
+The paper's gate has 12 devices; ours has 14, the output inverter being the
+two more. The feedback PMOS is at minimum length, so that N1 recovers quickly
+after NULL, and the set stack is then sized to overpower it at sf 1.08 V,
+-40 C and 125 C.
 
 Static TH22
 -----------
@@ -161,3 +156,9 @@ figures come from the run ``python3 sizing/th22.py`` of 2026-12-19, and
 X and Z keep their drivers when the keeper is cut, so for them I is the
 current of the driver's off half, and the row is a bound rather than a real
 drift. The longest drift sets the step, rounded up to a whole microsecond.
+
+Note that the planted keeper cut of the proposed gate also fails in a second
+way: with the feedback inverter's output cut from N1, nothing pulls N1 high
+again after the first DATA, so the next partial DATA raises Z. The long step
+catches the drift of the held-high N1, and the sequence catches the missing
+pull-up.

@@ -50,13 +50,12 @@ Second review of the plan
 Case 1, the false-DATA race at heavy load and at fs. It held. With the
 feedback inverter driven by Z, 300 fF on Z delayed N1's recovery until after a
 partial DATA had pulled N2 down, and Z latched high at tt, ss and fs 1.08 V
-125 C (sizing run of 2026-12-19). We fixed it at the cause: a second, small
-NOR of N1 and N2 now drives the feedback inverter, and the output NOR only
-reads the state, so the loop never sees the output load. With 300 fF on Z the
-turnaround bench of ``sizing/th22.py`` now passes at tt, ss, sf and fs in both
-gates, and N1 recovers from X within 10 ps of its time at 10 fF (run of
-2026-12-19, schematic netlists). The turnaround row
-of the specification is to run at each gate's greatest Liberty load and at
+125 C (sizing run of 2026-12-19, schematic netlists). We fixed it at the
+cause: the loop of the NOR and the feedback inverter no longer carries the
+output, and an output inverter drives Z from N1, so Z cannot fall before N1
+has recovered (see the review of the output change below, which found that a
+first fix failed at light load). RESULT_300. The turnaround row of the
+specification is to run at each gate's least and greatest Liberty load and at
 tt, ss and fs; that bench is not built yet and its pending row says so.
 
 Case 2, energy, leakage and pin capacitance with no independent check. It
@@ -107,4 +106,45 @@ R9     minor     Pins on neighbouring Metal2 tracks at one row   Open until the 
                                                                  are 0.28 um apart.
 R10    minor     Strip, the width steps, the crossing and the    Fixed in ``tests/test_template.py`` and
                  landing search had no tests.                    ``tests/test_lef.py``.
+=====  ========  ==============================================  ==============================================
+
+Review of the output change
+---------------------------
+
+The first fix for case 1 kept the paper's output NOR and added a second,
+small NOR to drive the feedback inverter. One reviewer, who saw only the
+requirements and that change, ran targeted benches of ``sizing/th22.py`` on
+schematic netlists (not the full run, not DRC, LVS or extraction, not the
+logic check). The findings, and what became of each after the output moved to
+an inverter from N1:
+
+=====  ========  ==============================================  ==============================================
+No.    Severity  Finding                                         Outcome
+=====  ========  ==============================================  ==============================================
+L1     serious   With 1 fF on Z the output NOR let Z fall        Fixed. Z now comes from N1 through an output
+                 before X, a partial DATA at Z's 50% fall        inverter, so it falls only after N1 has
+                 pulled N2 down before N1 had recovered, and Z   recovered. RESULT_1FF
+                 latched false DATA at tt, ss, sf and fs.
+L2     serious   The -12 ps turnaround margin at fs would not    Open until the turnaround bench runs on
+                 survive 1 fF of parasitics on X and N1.         extracted netlists. MARGIN_FS
+L3     minor     The turnaround row and the sweep named only     Fixed. The pending row names the least and the
+                 the greatest load, but the least is binding.    greatest load, and the sweep runs 1, 10 and
+                                                                 300 fF.
+L4     serious   X held high is the softest node (10.4 fC at     QCRIT_OUTCOME
+                 tt), softer than the static gate's N.
+L5     minor     The contention bench judges Z, which rises      Taken. The sweep reports X too, and the
+                 before the loop has latched.                    pending contention row holds X to the limit.
+L6     minor     keeper_cut_proposed fails logic because N1      Taken. ``doc/circuits.rst`` says how the cut
+                 loses its only pull-up, not through drift; the  gate fails. The logic run with its long steps
+                 long step has not been timed.                   is timed once the Liberty exists.
+L7     serious   The specification's text still puts Z in the    Open. The deviation is recorded here, in
+                 loop, names N1 and Z as storage nodes and       ``doc/circuits.rst`` and as a pending row; the
+                 counts 12 devices, so a guard check written to  specification is not the project's to edit.
+                 it would find one label in fc_th22_1.
+L8     minor     The guard check will need storage pairs per     Taken into the guard check's pending row.
+                 cell, a fail below two labels, an exact name
+                 match, and Activ split at GatPoly.
+L9     minor     Area, delay and energy moved against the        Partly answered: the inverter output has 14
+                 proposed gate (45.2 um2, 18 devices).           devices and 13 sites (36.7 um2). The kit
+                                                                 comparison comes with the characteriser.
 =====  ========  ==============================================  ==============================================
