@@ -11,10 +11,10 @@ MPRB N2 B Y0 VDD sg13_lv_pmos w=1.12u l=0.13u
 MNRA N2 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MNRB N2 B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * loop NOR of N1 and N2
-MNL1 X N1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MNL2 X N2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MPL1 W N1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-MPL2 X N2 W VDD sg13_lv_pmos w=0.42u l=0.13u
+MNL1 X N1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MNL2 X N2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MPL1 W N1 VDD VDD sg13_lv_pmos w=0.74u l=0.13u
+MPL2 X N2 W VDD sg13_lv_pmos w=0.74u l=0.13u
 * feedback inverter
 MNF N1 X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MPF N1 X VDD VDD sg13_lv_pmos w=0.42u l=0.13u

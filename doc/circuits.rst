@@ -53,10 +53,10 @@ reset                 MPRA    Y0     A      VDD    1.12/0.13
 reset                 MPRB    N2     B      Y0     1.12/0.13
 reset                 MNRA    N2     A      VSS    0.30/0.13
 reset                 MNRB    N2     B      VSS    0.30/0.13
-loop NOR              MNL1    X      N1     VSS    0.74/0.13
-loop NOR              MNL2    X      N2     VSS    0.74/0.13
-loop NOR              MPL1    W      N1     VDD    0.42/0.13
-loop NOR              MPL2    X      N2     W      0.42/0.13
+loop NOR              MNL1    X      N1     VSS    0.30/0.13
+loop NOR              MNL2    X      N2     VSS    0.30/0.13
+loop NOR              MPL1    W      N1     VDD    0.74/0.13
+loop NOR              MPL2    X      N2     W      0.74/0.13
 feedback inverter     MNF     N1     X      VSS    0.30/0.13
 feedback inverter     MPF     N1     X      VDD    0.42/0.13
 output inverter       MNO     Z      N1     VSS    0.74/0.13
@@ -66,7 +66,12 @@ output inverter       MPO     Z      N1     VDD    1.12/0.13
 The paper's gate has 12 devices; ours has 14, the output inverter being the
 two more. The feedback PMOS is at minimum length, so that N1 recovers quickly
 after NULL, and the set stack is then sized to overpower it at sf 1.08 V,
--40 C and 125 C.
+-40 C and 125 C. The loop NOR's series PMOS is the widest that the band
+allows, because it alone holds X high and sets X's critical charge.
+
+The price of the ordering is the NULL delay, which passes through N2, X, N1
+and the output inverter: 209 ps at tt and 327 ps at ss with 10 fF, against
+138 ps and 212 ps for the static gate (run of 2026-12-19, schematic netlists).
 
 Static TH22
 -----------
@@ -142,14 +147,14 @@ shortest drift.
 ==========  ====  ====================  ======  ======  ========  ==========
 Gate        Node  Held state            C (fF)  I (pA)  Drift     step_ns
 ==========  ====  ====================  ======  ======  ========  ==========
-fc_th22_1   N1    Z low, B high         5.80    126     23.1 us   231000
-fc_th22_1   X     Z high, A high        3.06    235     6.5 us
+fc_th22_1   N1    Z low, B high         4.37    123     17.8 us   178000
+fc_th22_1   X     Z low, A or B high    2.36    379     3.1 us
 fcs_th22_1  N     Z high, B high        6.56    869     3.8 us    44000
 fcs_th22_1  Z     Z low, A high         3.75    436     4.3 us
 ==========  ====  ====================  ======  ======  ========  ==========
 
-For example, N1 of the proposed gate: 5.80 fF times 0.5 V over 126 pA is
-23.0 us (23.1 us from the unrounded figures), so the step is 231 us. The
+For example, N1 of the proposed gate: 4.37 fF times 0.5 V over 123 pA is
+17.8 us, so the step is 178 us. The
 figures come from the run ``python3 sizing/th22.py`` of 2026-12-19, and
 ``signoff/flightcells.toml`` sets these steps.
 

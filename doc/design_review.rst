@@ -54,7 +54,10 @@ partial DATA had pulled N2 down, and Z latched high at tt, ss and fs 1.08 V
 cause: the loop of the NOR and the feedback inverter no longer carries the
 output, and an output inverter drives Z from N1, so Z cannot fall before N1
 has recovered (see the review of the output change below, which found that a
-first fix failed at light load). RESULT_300. The turnaround row of the
+first fix failed at light load). With 300 fF, and with 1 fF and 10 fF, the turnaround bench of
+``sizing/th22.py`` now passes at tt, ss, sf and fs in both gates, with at
+least 99 ps of margin in the proposed gate (run of 2026-12-19, schematic
+netlists). The turnaround row of the
 specification is to run at each gate's least and greatest Liberty load and at
 tt, ss and fs; that bench is not built yet and its pending row says so.
 
@@ -123,15 +126,22 @@ No.    Severity  Finding                                         Outcome
 =====  ========  ==============================================  ==============================================
 L1     serious   With 1 fF on Z the output NOR let Z fall        Fixed. Z now comes from N1 through an output
                  before X, a partial DATA at Z's 50% fall        inverter, so it falls only after N1 has
-                 pulled N2 down before N1 had recovered, and Z   recovered. RESULT_1FF
+                 pulled N2 down before N1 had recovered, and Z   recovered. At 1 fF the
+                                                                 earliest passing arrival is 122 to 157 ps
+                                                                 before Z's fall (run of 2026-12-19).
                  latched false DATA at tt, ss, sf and fs.
 L2     serious   The -12 ps turnaround margin at fs would not    Open until the turnaround bench runs on
-                 survive 1 fF of parasitics on X and N1.         extracted netlists. MARGIN_FS
+                 survive 1 fF of parasitics on X and N1.         extracted netlists. The
+                                                                 schematic margin at fs and 1 fF is 122 ps,
+                                                                 against 12 ps before.
 L3     minor     The turnaround row and the sweep named only     Fixed. The pending row names the least and the
                  the greatest load, but the least is binding.    greatest load, and the sweep runs 1, 10 and
                                                                  300 fF.
-L4     serious   X held high is the softest node (10.4 fC at     QCRIT_OUTCOME
-                 tt), softer than the static gate's N.
+L4     serious   X held high is the softest node (10.4 fC at     Improved. The loop NOR's PMOS went to 0.74 um:
+                 tt), softer than the static gate's N.           X held high now takes 14.1 fC at tt, N1 at
+                                                                 least 17.5 fC, against 13.3 fC for the static
+                                                                 gate's N (schematic, 10 fF). The hardening
+                                                                 study will strike N2 as well.
 L5     minor     The contention bench judges Z, which rises      Taken. The sweep reports X too, and the
                  before the loop has latched.                    pending contention row holds X to the limit.
 L6     minor     keeper_cut_proposed fails logic because N1      Taken. ``doc/circuits.rst`` says how the cut

@@ -21,6 +21,12 @@ WIDTH_RULE = {
 }
 
 
+def _gap(a, b):
+    dx = max(b.left - a.right, a.left - b.right, 0)
+    dy = max(b.bottom - a.top, a.bottom - b.top, 0)
+    return (dx * dx + dy * dy) ** 0.5 * DBU
+
+
 def open_cell(gds, name, error=RuleError):
     """The layout and the named cell of a GDS file, or error with a clear message."""
     layout = db.Layout()
@@ -143,7 +149,10 @@ class Canvas:
                 else:
                     left, right = pad.right, nearest.left
                 pieces.append(db.Box(left, pad.bottom, right, pad.top))
-            if all(self.clearance(piece, net, edge) >= space - 1e-9 for piece in pieces):
+            # a gap to the net's own Metal1 must close or be a full space,
+            # because a sliver between the two is a notch
+            notch = any(0 < _gap(piece, shape) < space - 1e-9 for piece in pieces for shape in own)
+            if not notch and all(self.clearance(piece, net, edge) >= space - 1e-9 for piece in pieces):
                 for piece in pieces:
                     self.cell.shapes(self._index("Metal1")).insert(piece)
                     self.metal.append((piece, net))

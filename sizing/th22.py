@@ -35,8 +35,8 @@ CORNERS = {
     "fs_125": ("mos_fs", 1.08, 125),
 }
 ALL_CORNERS = list(CORNERS)
-LOAD = 10e-15
-HEAVY_LOAD = 300e-15
+LOADS = {"1f": 1e-15, "10f": 10e-15, "300f": 300e-15}
+LOAD = LOADS["10f"]
 RAMP = 50e-12
 LENGTH = 0.13
 
@@ -48,18 +48,14 @@ PROPOSED = [
     ("XRPB", "n2", "b", "r", "vdd", "p", "reset_p"),
     ("XRNA", "n2", "a", "vss", "vss", "n", "reset_n"),
     ("XRNB", "n2", "b", "vss", "vss", "n", "reset_n"),
-    ("XON1", "zn", "n1", "vss", "vss", "n", "out_n"),
-    ("XON2", "zn", "n2", "vss", "vss", "n", "out_n"),
-    ("XOP1", "y1", "n1", "vdd", "vdd", "p", "out_p"),
-    ("XOP2", "zp", "n2", "y1", "vdd", "p", "out_p"),
-    ("XOP3", "y2", "n1", "vdd", "vdd", "p", "out_p"),
-    ("XOP4", "zp", "n2", "y2", "vdd", "p", "out_p"),
     ("XLN1", "xn", "n1", "vss", "vss", "n", "loop_n"),
     ("XLN2", "xn", "n2", "vss", "vss", "n", "loop_n"),
     ("XLP1", "w", "n1", "vdd", "vdd", "p", "loop_p"),
     ("XLP2", "xp", "n2", "w", "vdd", "p", "loop_p"),
     ("XFP", "nf", "x", "vdd", "vdd", "p", "fb_p"),
     ("XFN", "nf", "x", "vss", "vss", "n", "fb_n"),
+    ("XON", "zn", "n1", "vss", "vss", "n", "out_n"),
+    ("XOP", "zp", "n1", "vdd", "vdd", "p", "out_p"),
 ]
 
 # as drawn, one series pair per input in each hold network
@@ -110,8 +106,8 @@ STATIC_SIZES = {"set_n": 0.74, "reset_p": 1.12, "hold0_p": 0.42, "hold0_z": 0.42
                 "hold1_n": 0.30, "hold1_z": 0.30, **FIXED}
 
 CHOSEN = {
-    "proposed": {"set_n": 0.74, "reset_p": 1.12, "reset_n": 0.30, "loop_n": 0.74,
-                 "loop_p": 0.42, "fb_p": 0.42, "fb_n": 0.30, **FIXED},
+    "proposed": {"set_n": 0.74, "reset_p": 1.12, "reset_n": 0.30, "loop_n": 0.30,
+                 "loop_p": 0.74, "fb_p": 0.42, "fb_n": 0.30, **FIXED},
     "static": STATIC_SIZES,
     "static12": STATIC_SIZES,
 }
@@ -250,7 +246,7 @@ def crossing(times, trace, level, rising, after=0.0):
 
 def recovery(gate, sizes, corner, load, folder):
     """Returns Z's 50% fall after NULL and, for the proposed gate, the delays
-    from Z falling and from X falling to N1 rising, all at VDD/2."""
+    from X falling to N1 rising and from N1 rising to Z falling, all at VDD/2."""
     vdd = CORNERS[corner][1]
     t0 = null_time(load)
     wave = null_fall(gate, sizes, corner, load, folder)
@@ -264,7 +260,7 @@ def recovery(gate, sizes, corner, load, folder):
             raise CheckFailed(f"{node} never crossed VDD/2 after NULL")
     if "n1" not in edges:
         return edges["z"], None, None
-    return edges["z"], edges["n1"] - edges["z"], edges["n1"] - edges["x"]
+    return edges["z"], edges["n1"] - edges["x"], edges["z"] - edges["n1"]
 
 
 def rebound(times, z, start, vdd):
@@ -292,41 +288,54 @@ def turnaround_one(gate, sizes, corner, load, folder, name, z_fall, extra=0.0):
 
 def turnaround(gate, sizes, corner, load, folder, extra=0.0):
     """Recovery run, then A alone and B alone rise again with their 50% point
-    at Z's 50% fall (plus extra). Returns the recovery figures, the worse Z
+    at Z's 50% fall (plus extra). Returns the recovery delays, the worse Z
     peak of the two and whether both passed."""
-    z_fall, from_z, from_x = recovery(gate, sizes, corner, load, folder / "recovery")
+    z_fall, x_to_n1, n1_to_z = recovery(gate, sizes, corner, load, folder / "recovery")
     peaks = [turnaround_one(gate, sizes, corner, load, folder / f"again_{name}", name, z_fall, extra)
              for name in ("a", "b")]
-    return (from_z, from_x), max(p for p, _ in peaks), all(ok for _, ok in peaks)
+    return (x_to_n1, n1_to_z), max(p for p, _ in peaks), all(ok for _, ok in peaks)
 
 
-def contention(gate, sizes, corner, folder):
+def contention(gate, sizes, corner, load, folder):
     """NULL held, one input rises at 0.5 ns and the other at 1.5 ns, in both
-    orders. Returns the longer delay from the last input's 50% to Z's 90%."""
+    orders. Returns the longer delays from the last input's 50% to Z's 90%
+    and, for the proposed gate, to X's 50%."""
     vdd = CORNERS[corner][1]
     early = [(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, vdd)]
     late = [(0, 0), (1.5e-9, 0), (1.5e-9 + RAMP, vdd)]
-    delays = []
+    has_x = "x" in GATES[gate]["nodes"]
+    z_delays, x_delays = [], []
     for last, sources in (("b", (early, late)), ("a", (late, early))):
-        body = gate_netlist(gate, sizes) + input_sources(*sources) + [f"CL z 0 {LOAD:.4g}"]
-        analysis = [".tran 1p 4n 0 5p",
+        body = gate_netlist(gate, sizes) + input_sources(*sources) + [f"CL z 0 {load:.4g}"]
+        analysis = [f".tran 1p {4e-9 + load * 15e3:.4g} 0 5p",
                     f".meas tran tlast when v({last})={vdd / 2} rise=1",
                     f".meas tran tz when v(z)={0.9 * vdd} rise=1"]
+        names = ["tlast", "tz"]
+        if has_x:
+            analysis.append(f".meas tran tx when v(x)={vdd / 2} rise=1")
+            names.append("tx")
         output = run(folder / f"last_{last}", deck(f"{gate} th22 contention", corner, body, analysis))
-        found = values(output, ["tlast", "tz"])
-        delays.append(found["tz"] - found["tlast"])
-    return max(delays)
+        found = values(output, names)
+        z_delays.append(found["tz"] - found["tlast"])
+        if has_x:
+            x_delays.append(found["tx"] - found["tlast"])
+    return max(z_delays), max(x_delays) if has_x else None
 
 
-def data_delay(gate, sizes, corner, folder):
-    """Both inputs rise together at 0.5 ns. Returns input 50% to Z 50%."""
+def data_delay(gate, sizes, corner, folder, falling=False):
+    """Both inputs rise together at 0.5 ns, and with falling both fall
+    together at 2 ns. Returns the inputs' 50% to Z's 50%."""
     vdd = CORNERS[corner][1]
-    up = [(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, vdd)]
-    body = gate_netlist(gate, sizes) + input_sources(up, up) + [f"CL z 0 {LOAD:.4g}"]
-    analysis = [".tran 1p 3n 0 5p",
-                f".meas tran tz when v(z)={vdd / 2} rise=1"]
+    start = 2e-9 if falling else 0.5e-9
+    both = [(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, vdd)]
+    if falling:
+        both += [(start, vdd), (start + RAMP, 0)]
+    body = gate_netlist(gate, sizes) + input_sources(both, both) + [f"CL z 0 {LOAD:.4g}"]
+    edge = "fall" if falling else "rise"
+    analysis = [".tran 1p 4n 0 5p",
+                f".meas tran tz when v(z)={vdd / 2} {edge}=1"]
     found = values(run(folder, deck(f"{gate} th22 both inputs", corner, body, analysis)), ["tz"])
-    return found["tz"] - (0.5e-9 + RAMP / 2)
+    return found["tz"] - (start + RAMP / 2)
 
 
 HELD_STATES = {
@@ -337,13 +346,18 @@ HELD_STATES = {
 }
 
 
-def held_inputs(state, vdd):
-    """Both states are reached from NULL, Z high through a full DATA."""
+def held_inputs(state, vdd, settle=0.0):
+    """Both states are reached from NULL, Z high through a full DATA that
+    lasts settle longer for a heavy load."""
     z_level, high = HELD_STATES[state]
     t = 0.2e-9
     up = [(0, 0), (t, 0), (t + RAMP, vdd)]
-    rest = [(0, 0)] if z_level == 0 else up + [(3 * t, vdd), (3 * t + RAMP, 0)]
+    rest = [(0, 0)] if z_level == 0 else up + [(3 * t + settle, vdd), (3 * t + settle + RAMP, 0)]
     return (up, rest) if high == "a" else (rest, up)
+
+
+def settle_time(load):
+    return max(0.0, (load - LOAD) * 15e3)
 
 
 def node_level(gate, node, state):
@@ -351,35 +365,86 @@ def node_level(gate, node, state):
     return 1 - z_level if node == GATES[gate]["nodes"][0] else z_level
 
 
-def flips(gate, sizes, corner, node, state, current, folder):
+def flips(gate, sizes, corner, node, state, current, folder, load=LOAD):
     """Holds the state, then ramps a DC current into a low node or out of a
-    high node. Returns whether Z has flipped at 6 ns."""
+    high node. Returns whether Z has flipped 5 ns after the ramp starts."""
     vdd = CORNERS[corner][1]
     z_level = HELD_STATES[state][0]
     ends = f"{node} 0" if node_level(gate, node, state) else f"0 {node}"
-    a, b = held_inputs(state, vdd)
+    settle = settle_time(load)
+    start = 1e-9 + settle
+    a, b = held_inputs(state, vdd, settle)
     body = gate_netlist(gate, sizes) + input_sources(a, b) + [
-        f"CL z 0 {LOAD:.4g}",
-        f"IH {ends} {pwl([(0, 0), (1e-9, 0), (2e-9, current)])}",
+        f"CL z 0 {load:.4g}",
+        f"IH {ends} {pwl([(0, 0), (start, 0), (start + 1e-9, current)])}",
     ]
-    analysis = [".tran 2p 6n 0 10p", ".meas tran zend find v(z) at=5.99n",
-                ".meas tran zstart find v(z) at=0.95n"]
+    analysis = [f".tran 2p {start + 5e-9:.4g} 0 10p",
+                f".meas tran zend find v(z) at={start + 4.99e-9:.4g}",
+                f".meas tran zstart find v(z) at={start - 0.05e-9:.4g}"]
     found = values(run(folder, deck(f"{gate} th22 hold", corner, body, analysis)), ["zend", "zstart"])
     if (found["zstart"] > vdd / 2) != bool(z_level):
         raise CheckFailed(f"{state} was not reached before the current")
     return (found["zend"] > vdd / 2) != bool(z_level)
 
 
-def hold_current(gate, sizes, corner, node, state, folder, steps=10, low=0.1e-6, high=3e-3):
+def hold_current(gate, sizes, corner, node, state, folder, load=LOAD, steps=10, low=0.1e-6,
+                 high=3e-3):
     """Bisection on a log scale. Returns the smallest flipping current and "=",
     or a bound and "<" or ">" when the gate flips at low or holds at high."""
-    if not flips(gate, sizes, corner, node, state, high, folder):
+    def flipped(current):
+        return flips(gate, sizes, corner, node, state, current, folder, load)
+
+    if not flipped(high):
         return high, ">"
-    if flips(gate, sizes, corner, node, state, low, folder):
+    if flipped(low):
         return low, "<"
     for _ in range(steps):
         middle = math.sqrt(low * high)
-        if flips(gate, sizes, corner, node, state, middle, folder):
+        if flipped(middle):
+            high = middle
+        else:
+            low = middle
+    return high, "="
+
+
+PULSE_RISE = 10e-12
+PULSE_FALL = 100e-12
+
+
+def struck(gate, sizes, node, state, charge, folder):
+    """Holds the state at tt with 10 fF on Z, then injects a double
+    exponential pulse of the given charge into a low node or out of a high
+    node at 1.5 ns. Returns whether Z has flipped at 4 ns."""
+    corner = "tt"
+    vdd = CORNERS[corner][1]
+    z_level = HELD_STATES[state][0]
+    ends = f"{node} 0" if node_level(gate, node, state) else f"0 {node}"
+    amplitude = charge / (PULSE_FALL - PULSE_RISE)
+    a, b = held_inputs(state, vdd)
+    body = gate_netlist(gate, sizes) + input_sources(a, b) + [
+        f"CL z 0 {LOAD:.4g}",
+        f"IQ {ends} EXP(0 {amplitude:.6g} 1.5n {PULSE_RISE:.4g} 1.5n {PULSE_FALL:.4g})",
+    ]
+    analysis = [".tran 1p 4n 0 1p", ".meas tran zend find v(z) at=3.99n",
+                ".meas tran zstart find v(z) at=1.45n"]
+    found = values(run(folder, deck(f"{gate} th22 strike", corner, body, analysis)), ["zend", "zstart"])
+    if (found["zstart"] > vdd / 2) != bool(z_level):
+        raise CheckFailed(f"{state} was not reached before the pulse")
+    return (found["zend"] > vdd / 2) != bool(z_level)
+
+
+def critical_charge(gate, sizes, node, state, folder, steps=9, low=0.01e-15, high=200e-15):
+    """Bisection on a log scale, as hold_current."""
+    def flipped(charge):
+        return struck(gate, sizes, node, state, charge, folder)
+
+    if not flipped(high):
+        return high, ">"
+    if flipped(low):
+        return low, "<"
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if flipped(middle):
             high = middle
         else:
             low = middle
@@ -460,6 +525,11 @@ def fmt_hold(value):
     return f"{'' if sign == '=' else sign}{current * 1e6:.1f}"
 
 
+def fmt_charge(value):
+    charge, sign = value
+    return f"{'' if sign == '=' else sign}{charge * 1e15:.3g}"
+
+
 def fmt_turn(value):
     if isinstance(value, Exception):
         return "FAIL"
@@ -505,18 +575,28 @@ def text(value):
     return fmt_ps(value)
 
 
+def fmt_contention(value):
+    z_delay, x_delay = value
+    return fmt_ps(z_delay) if x_delay is None else f"{fmt_ps(z_delay)}/{fmt_ps(x_delay)}"
+
+
 def proposed_columns(base):
     def sized(changes):
         return dict(base, **changes)
 
     return {
-        "rec": lambda corner: lambda v, d: turnaround("proposed", sized(v), corner, LOAD, d)[0][1],
-        "turn": lambda corner: lambda v, d: turnaround("proposed", sized(v), corner, LOAD, d),
-        "early": lambda corner: lambda v, d: fmt_edge(boundary("proposed", sized(v), corner, LOAD, d)),
-        "cont": lambda corner: lambda v, d: contention("proposed", sized(v), corner, d),
-        "both": lambda corner: lambda v, d: data_delay("proposed", sized(v), corner, d),
+        "rec": lambda corner: lambda v, d: recovery("proposed", sized(v), corner, LOAD, d)[1],
+        "turn": lambda corner, load: lambda v, d: turnaround("proposed", sized(v), corner, load, d),
+        "early": lambda corner, load: lambda v, d: fmt_edge(
+            boundary("proposed", sized(v), corner, load, d)),
+        "cont": lambda corner: lambda v, d: fmt_contention(
+            contention("proposed", sized(v), corner, LOAD, d)),
+        "rise": lambda corner: lambda v, d: data_delay("proposed", sized(v), corner, d),
+        "fall": lambda corner: lambda v, d: data_delay("proposed", sized(v), corner, d, True),
         "hold": lambda corner, node, state: lambda v, d: hold_current(
             "proposed", sized(v), corner, node, state, d),
+        "qcrit": lambda node, state: lambda v, d: fmt_charge(
+            critical_charge("proposed", sized(v), node, state, d)),
     }
 
 
@@ -528,38 +608,42 @@ def label(changes):
 def sweep_proposed(out):
     base = CHOSEN["proposed"]
     column = proposed_columns(base)
+    light = LOADS["1f"]
 
-    grid = [{"loop_n": n, "loop_p": p} for n in (0.30, 0.42, 0.74) for p in (0.30, 0.42, 0.74)]
-    sweep("Proposed, loop NOR NMOS/PMOS width (um)",
-          ["loop n p", "rec X-N1 ss", "early tt", "early ss", "early fs125",
-           "cont sf-40", "hold X hi ss", "hold X lo ss"],
-          grid,
-          [("r", column["rec"]("ss")), ("et", column["early"]("tt")), ("es", column["early"]("ss")),
-           ("ef", column["early"]("fs_125")), ("c", column["cont"]("sf_m40")),
-           ("hh", column["hold"]("ss", "x", "z1_a")), ("hl", column["hold"]("ss", "x", "z0_a"))], out)
-
-    sweep("Proposed, feedback PMOS width (um)",
+    sweep("Proposed, feedback PMOS width (um), contention Z 90%/X 50% (ps), early at 1 fF",
           ["fb_p", "rec X-N1 ss", "early ss", "early fs125", "cont sf-40", "cont sf125",
            "hold N1 hi ss"],
-          [{"fb_p": w} for w in (0.30, 0.42, 0.50, 0.60)],
-          [("r", column["rec"]("ss")), ("es", column["early"]("ss")),
-           ("ef", column["early"]("fs_125")), ("cc", column["cont"]("sf_m40")),
+          [{"fb_p": w} for w in (0.30, 0.42, 0.50, 0.60, 0.74)],
+          [("r", column["rec"]("ss")), ("es", column["early"]("ss", light)),
+           ("ef", column["early"]("fs_125", light)), ("cc", column["cont"]("sf_m40")),
            ("ch", column["cont"]("sf_125")), ("h", column["hold"]("ss", "n1", "z0_a"))], out)
 
     sweep("Proposed, feedback NMOS width (um)",
-          ["fb_n", "rec X-N1 ss", "early ss", "early fs125", "hold N1 lo ss"],
-          [{"fb_n": w} for w in (0.15, 0.30, 0.42)],
-          [("r", column["rec"]("ss")), ("es", column["early"]("ss")),
-           ("ef", column["early"]("fs_125")), ("h", column["hold"]("ss", "n1", "z1_a"))], out)
+          ["fb_n", "rec X-N1 ss", "early fs125", "cont sf-40", "hold N1 lo ss"],
+          [{"fb_n": w} for w in (0.30, 0.42, 0.74)],
+          [("r", column["rec"]("ss")), ("ef", column["early"]("fs_125", light)),
+           ("c", column["cont"]("sf_m40")), ("h", column["hold"]("ss", "n1", "z1_a"))], out)
 
-    sweep("Proposed, reset NMOS W/L (um)",
-          ["reset_n", "turn tt", "turn ss", "turn fs125", "early fs125", "AB to Z tt", "AB to Z ss"],
-          [{"reset_n": size} for size in (0.15, 0.30, 0.42, 0.74, (0.30, 0.20))],
-          [("tt", column["turn"]("tt")), ("ss", column["turn"]("ss")),
-           ("fs", column["turn"]("fs_125")), ("ef", column["early"]("fs_125")),
-           ("dt", column["both"]("tt")), ("ds", column["both"]("ss"))], out)
+    grid = [{"loop_n": n, "loop_p": p} for n in (0.30, 0.42, 0.74) for p in (0.30, 0.42, 0.74)]
+    sweep("Proposed, loop NOR NMOS/PMOS width (um)",
+          ["loop n p", "rec X-N1 ss", "early tt", "early ss", "early fs125", "cont sf-40",
+           "hold X hi ss", "hold X lo ss", "Qcrit X hi tt"],
+          grid,
+          [("r", column["rec"]("ss")), ("et", column["early"]("tt", light)),
+           ("es", column["early"]("ss", light)), ("ef", column["early"]("fs_125", light)),
+           ("c", column["cont"]("sf_m40")), ("hh", column["hold"]("ss", "x", "z1_a")),
+           ("hl", column["hold"]("ss", "x", "z0_a")), ("q", column["qcrit"]("x", "z1_a"))], out)
 
-    sweep("Proposed, set NMOS width (um), contention (ps)",
+    sweep("Proposed, reset NMOS width (um), turnaround at 1 fF",
+          ["reset_n", "turn tt", "turn ss", "turn fs125", "early fs125", "rise tt", "fall tt",
+           "rise ss", "fall ss"],
+          [{"reset_n": w} for w in (0.30, 0.42, 0.74)],
+          [("tt", column["turn"]("tt", light)), ("ss", column["turn"]("ss", light)),
+           ("fs", column["turn"]("fs_125", light)), ("ef", column["early"]("fs_125", light)),
+           ("rt", column["rise"]("tt")), ("ft", column["fall"]("tt")),
+           ("rs", column["rise"]("ss")), ("fs2", column["fall"]("ss"))], out)
+
+    sweep("Proposed, set NMOS width (um), contention Z 90%/X 50% (ps)",
           ["set_n", "sf -40C", "sf 125C", "ss"],
           [{"set_n": w} for w in (0.60, 0.74)],
           [(c, column["cont"](c)) for c in ("sf_m40", "sf_125", "ss")], out)
@@ -578,70 +662,94 @@ def sweep_static(out):
     sweep("Static, keeper PMOS/NMOS width (um), least hold current of N (uA)",
           ["keeper", "ss N hi", "ss N lo", "fs125 N hi", "fs125 N lo", "tt N hi", "tt N lo",
            "cont sf-40 ps"],
-          [{"keeper": pair} for pair in ((0.15, 0.15), (0.30, 0.30), (0.42, 0.30), (0.42, 0.42))],
+          [{"keeper": pair} for pair in ((0.30, 0.30), (0.42, 0.30), (0.42, 0.42))],
           [(f"{c}{s}", hold(c, s)) for c in ("ss", "fs_125", "tt") for s in ("z0_a", "z1_a")]
-          + [("c", lambda v, d: contention("static", keeper(v), "sf_m40", d))], out)
+          + [("c", lambda v, d: fmt_contention(contention("static", keeper(v), "sf_m40", LOAD, d)))],
+          out)
+
+
+HOLD_CORNERS = ("tt", "ss", "fs_125")
+HOLD_LIMIT = 5e-6
+CONTENTION_LIMIT = 1e-9
 
 
 def figures(gate, out):
     sizes = CHOSEN[gate]
     root = BUILD / gate
     nodes = GATES[gate]["nodes"]
-    loads = {"10f": LOAD, "300f": HEAVY_LOAD}
     tasks = {}
     for corner in ALL_CORNERS:
-        for name, load in loads.items():
+        for name, load in LOADS.items():
+            where = f"{name}_{corner}"
             tasks[("turn", name, corner)] = (
-                lambda c=corner, n=name, l=load: turnaround(gate, sizes, c, l, root / f"turn_{n}_{c}"))
+                lambda c=corner, l=load, w=where: turnaround(gate, sizes, c, l, root / f"turn_{w}"))
             tasks[("early", name, corner)] = (
-                lambda c=corner, n=name, l=load: boundary(gate, sizes, c, l, root / f"early_{n}_{c}"))
-        tasks[("cont", corner)] = (lambda c=corner: contention(gate, sizes, c, root / f"cont_{c}"))
-        for node in nodes:
-            for state in HELD_STATES:
-                tasks[("hold", corner, node, state)] = (
-                    lambda c=corner, n=node, s=state:
-                    hold_current(gate, sizes, c, n, s, root / f"hold_{c}_{n}_{s}"))
+                lambda c=corner, l=load, w=where: boundary(gate, sizes, c, l, root / f"early_{w}"))
+            tasks[("cont", name, corner)] = (
+                lambda c=corner, l=load, w=where: contention(gate, sizes, c, l, root / f"cont_{w}"))
+            for node in nodes:
+                for state in HELD_STATES:
+                    tasks[("hold", name, corner, node, state)] = (
+                        lambda c=corner, l=load, n=node, s=state, w=where:
+                        hold_current(gate, sizes, c, n, s, root / f"hold_{w}_{n}_{s}", l))
     for node in nodes:
         for state in HELD_STATES:
             tasks[("drift", node, state)] = (
                 lambda n=node, s=state: node_drift(gate, sizes, n, s, root / f"drift_{n}_{s}"))
+            tasks[("qcrit", node, state)] = (
+                lambda n=node, s=state: critical_charge(gate, sizes, n, s, root / f"qcrit_{n}_{s}"))
+    for corner in ("tt", "ss"):
+        for falling in (False, True):
+            tasks[("delay", corner, falling)] = (
+                lambda c=corner, f=falling: data_delay(gate, sizes, c, root / f"delay_{c}_{f}", f))
     results = parallel(tasks)
 
     # worst hold state of each node, a failed run counts as the worst
-    def least(corner, node):
-        candidates = [(results[("hold", corner, node, s)], s) for s in HELD_STATES]
+    def least(name, corner, node):
+        candidates = [(results[("hold", name, corner, node, s)], s) for s in HELD_STATES]
         failed = [item for item in candidates if isinstance(item[0], Exception)]
         return failed[0] if failed else min(candidates, key=lambda item: item[0][0])
 
-    def recovery_columns(turn):
-        if isinstance(turn, Exception):
-            return ["FAIL", "FAIL"]
-        return ["-" if value is None else fmt_ps(value) for value in turn[0]]
+    def hold_text(name, corner, node):
+        value, state = least(name, corner, node)
+        verdict = ""
+        if corner in HOLD_CORNERS and not isinstance(value, Exception):
+            verdict = " pass" if value[0] >= HOLD_LIMIT and value[1] != "<" else " FAIL"
+        return f"{fmt_hold(value)} {state}{verdict}"
+
+    def limit_text(value):
+        if value is None:
+            return "-"
+        return fmt_ps(value) + (" pass" if value <= CONTENTION_LIMIT else " FAIL")
+
+    for name in LOADS:
+        rows = []
+        for corner in ALL_CORNERS:
+            turn = results[("turn", name, corner)]
+            if isinstance(turn, Exception):
+                recovered = ["FAIL", "FAIL"]
+            else:
+                recovered = ["-" if value is None else fmt_ps(value) for value in turn[0]]
+            cont = results[("cont", name, corner)]
+            cont_text = ["FAIL", "FAIL"] if isinstance(cont, Exception) else [limit_text(v) for v in cont]
+            rows.append([corner, *recovered, fmt_turn(turn), fmt_edge(results[("early", name, corner)]),
+                         *cont_text, *(hold_text(name, corner, node) for node in nodes)])
+        out.append(table(f"{gate} TH22, chosen sizes, {name[:-1]} fF on Z",
+                         ["corner", "rec X-N1 ps", "rec N1-Z ps", "turnaround (Z peak)", "earliest ps",
+                          "cont Z90 ps", "cont X50 ps", *(f"hold {node} uA" for node in nodes)], rows))
+
+    rows = [[corner, fmt_ps(results[("delay", corner, False)]), fmt_ps(results[("delay", corner, True)])]
+            for corner in ("tt", "ss")]
+    out.append(table(f"{gate} TH22, both inputs to Z at 50%, 10 fF on Z",
+                     ["corner", "rise ps", "fall ps"], rows))
 
     rows = []
-    for corner in ALL_CORNERS:
-        turn = results[("turn", "10f", corner)]
-        cont = results[("cont", corner)]
-        cont_text = fmt_ps(cont)
-        if not isinstance(cont, Exception):
-            cont_text += " pass" if cont <= 1e-9 else " FAIL"
-        holds = []
-        for node in nodes:
-            value, state = least(corner, node)
-            holds.append(f"{fmt_hold(value)} {state}")
-        rows.append([corner, *recovery_columns(turn), fmt_turn(turn),
-                     fmt_edge(results[("early", "10f", corner)]), cont_text, *holds])
-    out.append(table(f"{gate} TH22, chosen sizes, 10 fF on Z",
-                     ["corner", "rec Z-N1 ps", "rec X-N1 ps", "turnaround (Z peak)", "earliest ps",
-                      "contention ps", *(f"hold {node} uA" for node in nodes)], rows))
-
-    rows = []
-    for corner in ALL_CORNERS:
-        turn = results[("turn", "300f", corner)]
-        rows.append([corner, *recovery_columns(turn), fmt_turn(turn),
-                     fmt_edge(results[("early", "300f", corner)])])
-    out.append(table(f"{gate} TH22, chosen sizes, 300 fF on Z",
-                     ["corner", "rec Z-N1 ps", "rec X-N1 ps", "turnaround (Z peak)", "earliest ps"], rows))
+    for node in nodes:
+        for state in HELD_STATES:
+            value = results[("qcrit", node, state)]
+            rows.append([node, state, "FAIL" if isinstance(value, Exception) else fmt_charge(value)])
+    out.append(table(f"{gate} TH22 critical charge at tt, 10 fF on Z, 10 ps/100 ps pulse",
+                     ["node", "state", "Qcrit fC"], rows))
 
     # the first state of a node to show a cut keeper sets its drift
     rows = []

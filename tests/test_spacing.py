@@ -85,3 +85,18 @@ def test_islands_refused_where_metal_blocks(table_rules):
     horizontal(canvas, "A", (t.ptap_bottom + t.ptap_top) / 2, 0.2, 5.6)
     with pytest.raises(RuleError, match="no free place for a ptap island"):
         t.place_islands(canvas, 12)
+
+
+@pytest.mark.parametrize("gap, landed", [(0.015, False), (0.18, True)])
+def test_landing_keeps_notches_out_of_own_net(table_rules, gap, landed):
+    """A landing joined to its net must not sit just short of the net's other Metal1."""
+    from flightcells.template import horizontal, new_cell, vertical
+
+    canvas, t = new_cell(table_rules, "notch")
+    vertical(canvas, "A", 0.24, 1.5, 3.5)
+    horizontal(canvas, "A", round(2.52 + 0.145 + gap + 0.08, 3), 0.4, 0.9)
+    if landed:
+        assert canvas.landing("A", [(0.24, 2.52)], 0.96) == (0.24, 2.52)
+    else:
+        with pytest.raises(RuleError, match="no cross point"):
+            canvas.landing("A", [(0.24, 2.52)], 0.96)
