@@ -28,7 +28,7 @@ N1, outside the loop::
                                                └─── feedback inverter ◄──┘
 
 When both inputs fall, N2 rises, X falls, the feedback PMOS pulls N1 high and
-only then does the output inverter pull Z low. When both inputs rise, the set
+the output inverter pulls Z low as N1 rises. When both inputs rise, the set
 stack pulls N1 low against the feedback PMOS, Z rises through the output
 inverter, N2 falls and X rises; X then turns the feedback NMOS on and the
 feedback PMOS off. In every other input state N2 is low and the loop holds N1
@@ -39,10 +39,44 @@ loop. With 300 fF on Z that gate latched a false DATA at tt, ss and fs: Z fell
 so slowly that N1 had not recovered when a partial DATA pulled N2 down (second
 review of the plan, case 1). A first fix gave the loop its own small NOR and
 kept an output NOR beside it, and then failed the other way at 1 fF, because
-the output NOR let Z fall before X. Driving Z from N1 orders the events by
-construction: Z cannot fall before N1 has crossed the output inverter's
-threshold, at any load. The storage nodes of the proposed gate are N1 and X,
-and Z is a driven output.
+the output NOR let Z fall before X. With Z driven from N1, Z falls only as N1
+rises, so N1's recovery is well under way when Z crosses 50%, at any load.
+Note that this is a matter of timing, not of thresholds: on a rising N1 the
+output inverter trips some 20 mV below the loop NOR, and the turnaround margin
+(at least 99 ps at 1 fF in the sizing run) comes from the time that N2, X and
+N1 take to move. The storage nodes of the proposed gate are N1 and X, and Z is
+a driven output.
+
+Every device, network by network (W in um, all 0.13 um long)::
+
+        set stack and feedback          reset NOR (N2)
+        inverter onto N1
+
+               VDD                          VDD
+                │                            │
+         X ──o| MPF 0.42             A ──o| MPRA 1.12
+                │                            │ Y0
+        N1 ─────┼──────────┐         B ──o| MPRB 1.12
+                │          │                 │
+         A ──| MNSA 0.74   X ──| MNF 0.30    N2 ─────┬───────────┐
+                │ X1       │                 │           │
+         B ──| MNSB 0.74  VSS        A ──| MNRA 0.30   B ──| MNRB 0.30
+                │                            │           │
+               VSS                          VSS         VSS
+
+        loop NOR (X)                    output inverter
+
+               VDD                          VDD
+                │                            │
+        N1 ──o| MPL1 0.74            N1 ──o| MPO 1.12
+                │ W                          │
+        N2 ──o| MPL2 0.74             Z ─────┤
+                │                            │
+         X ─────┼───────────┐        N1 ──| MNO 0.74
+                │           │                │
+        N1 ──| MNL1 0.30   N2 ──| MNL2 0.30  VSS
+                │           │
+               VSS         VSS
 
 ====================  ======  =====  =====  =====  ===========
 Network               Device  Drain  Gate   Source W/L (um)
@@ -86,6 +120,24 @@ inverter drives Z from N. Four networks meet at N::
         VSS ── hold1: (Z, A) in series ─┬───────────────┤
         VSS ── hold1: (Z, B) in series ─┘               │
         VSS ── set (A, B in series) ────────────────────┘
+
+Every device (W in um, all 0.13 um long)::
+
+               VDD                  VDD                  VDD
+                │                    │                    │
+         B ──o| MPRB 1.12     Z ──o| MPHZA 0.42    Z ──o| MPHZB 0.42
+                │ Y0                 │ H0A                │ H0B
+         A ──o| MPRA 1.12     A ──o| MPHA 0.42     B ──o| MPHB 0.42
+                │                    │                    │
+         N ─────┴────────────────────┴────────────────────┤
+                │                    │                    │
+         A ──| MNSA 0.74      A ──| MNHA 0.30      B ──| MNHB 0.30
+                │ X1                 │ H1A                │ H1B
+         B ──| MNSB 0.74      Z ──| MNHZA 0.30     Z ──| MNHZB 0.30
+                │                    │                    │
+               VSS                  VSS                  VSS
+
+         output inverter: N ──o| MPO 1.12 from VDD to Z, N ──| MNO 0.74 from Z to VSS
 
 The set network pulls N low when both inputs are high, and the reset network
 pulls it high when both are low. Hold0 keeps N high while Z is low and some
@@ -162,8 +214,8 @@ X and Z keep their drivers when the keeper is cut, so for them I is the
 current of the driver's off half, and the row is a bound rather than a real
 drift. The longest drift sets the step, rounded up to a whole microsecond.
 
-Note that the planted keeper cut of the proposed gate also fails in a second
-way: with the feedback inverter's output cut from N1, nothing pulls N1 high
-again after the first DATA, so the next partial DATA raises Z. The long step
-catches the drift of the held-high N1, and the sequence catches the missing
-pull-up.
+Note that the planted keeper cut of the proposed gate fails sooner than
+through drift: with the feedback inverter's output cut from N1, nothing pulls
+N1 high again after the first DATA, so Z never falls on the first NULL. The
+held-high N1 state, which sets the step, does not occur in the cut gate, and
+the step is kept to follow the drift rule for every threshold gate.

@@ -127,7 +127,7 @@ No.    Severity  Finding                                         Outcome
 L1     serious   With 1 fF on Z the output NOR let Z fall        Fixed. Z now comes from N1 through an output
                  before X, a partial DATA at Z's 50% fall        inverter, so it falls only after N1 has
                  pulled N2 down before N1 had recovered, and Z   recovered. At 1 fF the
-                                                                 earliest passing arrival is 122 to 157 ps
+                                                                 earliest passing arrival is 99 to 157 ps
                                                                  before Z's fall (run of 2026-12-19).
                  latched false DATA at tt, ss, sf and fs.
 L2     serious   The -12 ps turnaround margin at fs would not    Open until the turnaround bench runs on
@@ -157,4 +157,43 @@ L8     minor     The guard check will need storage pairs per     Taken into the 
 L9     minor     Area, delay and energy moved against the        Partly answered: the inverter output has 14
                  proposed gate (45.2 um2, 18 devices).           devices and 13 sites (36.7 um2). The kit
                                                                  comparison comes with the characteriser.
+=====  ========  ==============================================  ==============================================
+
+Review of the inverter output
+-----------------------------
+
+The output inverter that landed got a reviewer of its own, who saw only the
+requirements and the change, and ran short ngspice runs on copies of
+``sizing/th22.py`` (schematic; not DRC, LVS, extraction, Liberty or the ring).
+Turnaround held at tt, ss and fs, Z followed THmn in every sequence tried, and
+the planted keeper cut failed from the first NULL.
+
+=====  ========  ==============================================  ==============================================
+No.    Severity  Finding                                         Outcome
+=====  ========  ==============================================  ==============================================
+M1     serious   The proposed gate loses to the static gate on   Recorded, and open. At tt and 10 fF: DATA 143
+                 delay, energy and area, so the ring goal that   against 123 ps, NULL 209 against 138 ps,
+                 the proposed gate beats the static one is at    internal energy 32.3 against 19.6 fJ a cycle,
+                 risk.                                           36.7 against 31.0 um2. The ring bench of
+                                                                 release 2 measures the goal. A faster NULL
+                                                                 path is a candidate for study.
+M2     serious   The specification still describes the paper's   Open, as L7, with a pending row. The
+                 output and names N1 and Z.                      specification is not the project's to edit.
+M3     minor     The output inverter trips about 20 mV below     Fixed in ``doc/circuits.rst``: the margin is a
+                 the loop NOR, so "by construction" was too      matter of timing, and the extracted
+                 strong.                                         turnaround run at 1 fF is the proof.
+M4     serious   The contention limit cannot be met at 300 fF    Open. Noted in the contention bench's pending
+                 by any drive-1 gate: Z needs 2.0 to 3.2 ns.     row: the bench must state its load.
+M5     minor     The keeper-cut text described the wrong         Fixed in ``doc/circuits.rst``.
+                 failure.
+M6     minor     L1 quoted the wrong margin range.               Fixed (99 to 157 ps).
+M7     minor     The critical charges were given without their   Taken: the figures above are at 10 fF. At 1 fF
+                 load, and Z of the proposed gate was not        the static gate's N drops to 11.8 fC, and the
+                 struck.                                         proposed gate's Z glitches past 50% at 29 fC
+                                                                 (Z high) and 39 fC (Z low) but cannot flip.
+                                                                 The hardening study strikes Z in both gates.
+M8     minor     The logic check's 178 us steps have not been    Open until the Liberty exists; then it is
+                 timed on extracted netlists.                    timed in ``doc/runtime.rst``.
+M9     minor     The proposed gate was drawn as blocks only.     Fixed: ``doc/circuits.rst`` draws every device
+                                                                 of both gates.
 =====  ========  ==============================================  ==============================================
