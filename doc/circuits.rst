@@ -78,24 +78,24 @@ Every device, network by network (W in um, all 0.13 um long)::
                 │           │
                VSS         VSS
 
-====================  ======  =====  =====  =====  ===========
-Network               Device  Drain  Gate   Source W/L (um)
-====================  ======  =====  =====  =====  ===========
-set                   MNSA    N1     A      X1     0.74/0.13
-set                   MNSB    X1     B      VSS    0.74/0.13
-reset                 MPRA    Y0     A      VDD    1.12/0.13
-reset                 MPRB    N2     B      Y0     1.12/0.13
-reset                 MNRA    N2     A      VSS    0.30/0.13
-reset                 MNRB    N2     B      VSS    0.30/0.13
-loop NOR              MNL1    X      N1     VSS    0.30/0.13
-loop NOR              MNL2    X      N2     VSS    0.30/0.13
-loop NOR              MPL1    W      N1     VDD    0.74/0.13
-loop NOR              MPL2    X      N2     W      0.74/0.13
-feedback inverter     MNF     N1     X      VSS    0.30/0.13
-feedback inverter     MPF     N1     X      VDD    0.42/0.13
-output inverter       MNO     Z      N1     VSS    0.74/0.13
-output inverter       MPO     Z      N1     VDD    1.12/0.13
-====================  ======  =====  =====  =====  ===========
+=================  ======  =====  ====  ======  =========
+Network            Device  Drain  Gate  Source  W/L (um)
+=================  ======  =====  ====  ======  =========
+set                MNSA    N1     A     X1      0.74/0.13
+set                MNSB    X1     B     VSS     0.74/0.13
+reset              MPRA    Y0     A     VDD     1.12/0.13
+reset              MPRB    N2     B     Y0      1.12/0.13
+reset              MNRA    N2     A     VSS     0.30/0.13
+reset              MNRB    N2     B     VSS     0.30/0.13
+loop NOR           MNL1    X      N1    VSS     0.30/0.13
+loop NOR           MNL2    X      N2    VSS     0.30/0.13
+loop NOR           MPL1    W      N1    VDD     0.74/0.13
+loop NOR           MPL2    X      N2    W       0.74/0.13
+feedback inverter  MNF     N1     X     VSS     0.30/0.13
+feedback inverter  MPF     N1     X     VDD     0.42/0.13
+output inverter    MNO     Z      N1    VSS     0.74/0.13
+output inverter    MPO     Z      N1    VDD     1.12/0.13
+=================  ======  =====  ====  ======  =========
 
 The paper's gate has 12 devices; ours has 14, the output inverter being the
 two more. The feedback PMOS is at minimum length, so that N1 recovers quickly
@@ -154,24 +154,24 @@ the same logic. The sizing report measures both forms: the 14-device form
 loads Z with two more hold gates, and the two differ by at most 7 ps in the
 contention test and 3% in hold current.
 
-====================  ======  =====  =====  =====  ===========
-Network               Device  Drain  Gate   Source W/L (um)
-====================  ======  =====  =====  =====  ===========
-set                   MNSA    N      A      X1     0.74/0.13
-set                   MNSB    X1     B      VSS    0.74/0.13
-reset                 MPRA    N      A      Y0     1.12/0.13
-reset                 MPRB    Y0     B      VDD    1.12/0.13
-hold1                 MNHA    N      A      H1A    0.30/0.13
-hold1                 MNHZA   H1A    Z      VSS    0.30/0.13
-hold1                 MNHB    N      B      H1B    0.30/0.13
-hold1                 MNHZB   H1B    Z      VSS    0.30/0.13
-hold0                 MPHA    N      A      H0A    0.42/0.13
-hold0                 MPHZA   H0A    Z      VDD    0.42/0.13
-hold0                 MPHB    N      B      H0B    0.42/0.13
-hold0                 MPHZB   H0B    Z      VDD    0.42/0.13
-output inverter       MNO     Z      N      VSS    0.74/0.13
-output inverter       MPO     Z      N      VDD    1.12/0.13
-====================  ======  =====  =====  =====  ===========
+===============  ======  =====  ====  ======  =========
+Network          Device  Drain  Gate  Source  W/L (um)
+===============  ======  =====  ====  ======  =========
+set              MNSA    N      A     X1      0.74/0.13
+set              MNSB    X1     B     VSS     0.74/0.13
+reset            MPRA    N      A     Y0      1.12/0.13
+reset            MPRB    Y0     B     VDD     1.12/0.13
+hold1            MNHA    N      A     H1A     0.30/0.13
+hold1            MNHZA   H1A    Z     VSS     0.30/0.13
+hold1            MNHB    N      B     H1B     0.30/0.13
+hold1            MNHZB   H1B    Z     VSS     0.30/0.13
+hold0            MPHA    N      A     H0A     0.42/0.13
+hold0            MPHZA   H0A    Z     VDD     0.42/0.13
+hold0            MPHB    N      B     H0B     0.42/0.13
+hold0            MPHZB   H0B    Z     VDD     0.42/0.13
+output inverter  MNO     Z      N     VSS     0.74/0.13
+output inverter  MPO     Z      N     VDD     1.12/0.13
+===============  ======  =====  ====  ======  =========
 
 Inverter
 --------
