@@ -4,6 +4,7 @@ from .. import cdl
 from ..template import (Node, Strip, crossunder, gate, horizontal, new_cell, rail_drop, snap,
                         storage_spacing, vertical)
 
+
 def fc_th22_1(rules):
     """Both bands put the inputs left, then N1, the loop node X and Z.
 
@@ -27,7 +28,8 @@ def fc_th22_1(rules):
         gate(d["MNSA"], row=2, bar="A"),
         Node("N1", 1, side="inner"),
         gate(d["MNF"], pad=0.085),
-        Node("VSS", 1, length=r["node.spacing"] - 0.26),
+        # N1 and X drains sit node.spacing apart across two gates and this node
+        Node("VSS", 1, length=r["node.spacing"] - d["MNF"].l - d["MNL1"].l),
         gate(d["MNL1"], row=2, bar="N1"),
         Node("X", 1, side="inner"),
         gate(d["MNL2"], pad=0.085),
