@@ -114,14 +114,11 @@ class Canvas:
         A side counts at twice the distance, because the neighbour's Metal1
         keeps the other half of the space.
         """
-        least = 2 * min(box.left, width - box.right)
+        least = 2 * min(box.left, width - box.right) * DBU
         for shape, owner in self.metal:
-            if owner == net:
-                continue
-            dx = max(shape.left - box.right, box.left - shape.right, 0)
-            dy = max(shape.bottom - box.top, box.bottom - shape.top, 0)
-            least = min(least, (dx * dx + dy * dy) ** 0.5)
-        return least * DBU
+            if owner != net:
+                least = min(least, _gap(box, shape))
+        return least
 
     def landing(self, net, points, width, size=(0.21, 0.29)):
         """A via landing for a pin at the first cross point that fits.

@@ -131,25 +131,28 @@ class Template:
             self.island(canvas, x, "ntap")
         return width
 
+    def _island(self, x, ring, flat):
+        """Net, contact height and extent of an island on one inner segment."""
+        r = self.rules
+        if flat:
+            w, h = r["island_flat_width"] / 2, r["island_flat_height"] / 2
+        else:
+            w, h = r["island_width"] / 2, r["island_height"] / 2
+        if ring == "ptap":
+            y, net = snap((self.ptap_bottom + self.ptap_top) / 2), "VSS.island"
+        else:
+            y, net = snap((self.ntap_bottom + self.ntap_top) / 2), "VDD.island"
+        return net, y, (x - w, y - h, x + w, y + h)
+
     def island(self, canvas, x, ring, flat=False):
         """A contact on an inner ring segment under a Metal1 island.
 
         An island is tall, or flat where a channel wire passes close
         above or below the ring.
         """
-        r = self.rules
-        if isinstance(x, tuple):
-            x, flat = x[0], x[1] == "flat"
-        if flat:
-            w, h = r["island_flat_width"] / 2, r["island_flat_height"] / 2
-        else:
-            w, h = r["island_width"] / 2, r["island_height"] / 2
-        if ring == "ptap":
-            y, net = snap((self.ptap_bottom + self.ptap_top) / 2), "VSS"
-        else:
-            y, net = snap((self.ntap_bottom + self.ntap_top) / 2), "VDD"
+        net, y, box = self._island(x, ring, flat)
         canvas.contact(x, y)
-        canvas.box("Metal1", x - w, y - h, x + w, y + h, f"{net}.island")
+        canvas.box("Metal1", *box, net)
 
     def place_islands(self, canvas, sites):
         """Islands on both inner ring segments, clear of the cell's Metal1.
@@ -159,42 +162,27 @@ class Template:
         """
         r = self.rules
         width = self.width(sites)
+        edge = canvas.units(width)
         pitch = r["inner_contact_pitch"]
         step = 0.05
+
+        def fits(x, ring, flat):
+            net, _, box = self._island(x, ring, flat)
+            return canvas.clearance(canvas.box_units(*box), net, edge) >= r["M1.b"] - 1e-9
+
         for ring in ("ptap", "ntap"):
-            y = snap(((self.ptap_bottom + self.ptap_top) if ring == "ptap" else (self.ntap_bottom + self.ntap_top)) / 2)
-            net = "VSS.island" if ring == "ptap" else "VDD.island"
-
-            def fits(x, flat):
-                w = (r["island_flat_width"] if flat else r["island_width"]) / 2
-                h = (r["island_flat_height"] if flat else r["island_height"]) / 2
-                box = canvas.box_units(x - w, y - h, x + w, y + h)
-                return canvas.clearance(box, net, canvas.units(width)) >= r["M1.b"] - 1e-9
-
             placed, last = [], 0.0
-            while True:
+            while not placed or width - last > pitch / 2 + 1e-9:
                 reach = pitch / 2 if not placed else last + pitch
-                if reach >= width - 1e-9 and placed and width - last <= pitch / 2 + 1e-9:
-                    break
                 candidates = [snap(reach - k * step) for k in range(int(reach / step) + 1)]
-                choice = None
-                for x in candidates:
-                    if x <= last + 1e-9 or x >= width:
-                        continue
-                    for flat in (False, True):
-                        if fits(x, flat):
-                            choice = (x, "flat" if flat else "tall")
-                            break
-                    if choice:
-                        break
+                choice = next(((x, flat) for x in candidates if last + 1e-9 < x < width
+                               for flat in (False, True) if fits(x, ring, flat)), None)
                 if choice is None:
                     raise RuleError(f"{canvas.name}: no free place for a {ring} island before {reach:.2f} um")
-                placed.append(choice)
+                self.island(canvas, choice[0], ring, flat=choice[1])
+                placed.append(choice[0])
                 last = choice[0]
-                self.island(canvas, choice[0], ring, flat=choice[1] == "flat")
-                if width - last <= pitch / 2 + 1e-9:
-                    break
-            island_pitch(r, [x for x, _ in placed], width)
+            island_pitch(r, placed, width)
         canvas.islands_due = False
 
     def pins(self, canvas, nets, sites):
@@ -514,7 +502,7 @@ def storage_spacing(rules, strips, nets):
 def island_pitch(rules, xs, width):
     """Contacts on an inner ring segment, no further apart than the pitch."""
     pitch = rules["inner_contact_pitch"]
-    points = [0.0] + sorted(x[0] if isinstance(x, tuple) else x for x in xs) + [width]
+    points = [0.0] + sorted(xs) + [width]
     gaps = [b - a for a, b in zip(points, points[1:])]
     gaps[0] *= 2
     gaps[-1] *= 2
