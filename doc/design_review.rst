@@ -75,7 +75,8 @@ move to 14 tracks, the two rows of gate pads, the Metal1 and poly routing
 inside the cells, the static gate's hold pairs and the pin landings. The
 reviewer ran pytest, measured the drawn GDS and ran the sizing benches on
 schematic netlists, and did not rerun DRC or LVS, simulate extracted
-netlists, route a block or time CI on 2 cores.
+netlists, route a block or time CI on 2 cores. Figures in the table come from
+those runs of 2026-12-19 on the cells as they then stood.
 
 =====  ========  ==============================================  ==============================================
 No.    Severity  Finding                                         Outcome
@@ -118,8 +119,10 @@ The first fix for case 1 kept the paper's output NOR and added a second,
 small NOR to drive the feedback inverter. One reviewer, who saw only the
 requirements and that change, ran targeted benches of ``sizing/th22.py`` on
 schematic netlists (not the full run, not DRC, LVS or extraction, not the
-logic check). The findings, and what became of each after the output moved to
-an inverter from N1:
+logic check). Figures in the findings come from those runs of 2026-12-19;
+figures in the outcomes come from the full run of ``python3 sizing/th22.py``
+of the same day. The findings, and what became of each after the output moved
+to an inverter from N1:
 
 =====  ========  ==============================================  ==============================================
 No.    Severity  Finding                                         Outcome
@@ -166,7 +169,10 @@ The output inverter that landed got a reviewer of its own, who saw only the
 requirements and the change, and ran short ngspice runs on copies of
 ``sizing/th22.py`` (schematic; not DRC, LVS, extraction, Liberty or the ring).
 Turnaround held at tt, ss and fs, Z followed THmn in every sequence tried, and
-the planted keeper cut failed from the first NULL.
+the planted keeper cut failed from the first NULL. The delays in the outcomes
+come from the full run of ``python3 sizing/th22.py`` of 2026-12-19; the
+energies, areas and critical charges at 1 fF come from the reviewer's own
+runs of that day (areas from the LEF).
 
 =====  ========  ==============================================  ==============================================
 No.    Severity  Finding                                         Outcome
