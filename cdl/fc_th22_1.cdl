@@ -2,6 +2,7 @@
 * The output is an inverter from N1, outside the loop of the NOR (X) and the
 * feedback inverter, so Z falls only after N1 has recovered.
 .SUBCKT fc_th22_1 A B Z VDD VSS
+*.PININFO A:I B:I Z:O VDD:B VSS:B
 * set network
 MNSA N1 A X1 VSS sg13_lv_nmos w=0.74u l=0.13u
 MNSB X1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u

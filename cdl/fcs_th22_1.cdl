@@ -1,6 +1,7 @@
 * fcs_th22_1: TH22, static topology
 * The hold networks are one series pair per input, so no hold node joins three devices.
 .SUBCKT fcs_th22_1 A B Z VDD VSS
+*.PININFO A:I B:I Z:O VDD:B VSS:B
 * set and reset
 MNSB X1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MNSA N A X1 VSS sg13_lv_nmos w=0.74u l=0.13u

@@ -17,10 +17,11 @@ DR1    serious   The proposed gate recovers N1 only         Feedback PMOS at min
                  DATA right after NULL can latch a false    a small loop NOR drives the feedback        tt, ss, sf and fs). Later: the turnaround
                  DATA.                                      inverter, so the output load cannot delay   bench on extracted netlists, and the ring
                                                             the recovery.                               checks of release 2.
-DR2    serious   A one-site cell or gap notches the rings   ``fc_fill_1`` and ``fc_tap_1`` draw tie     Now: the sign-off abutment check passes
-                 (Act.b, pSD.b).                            Activ and pSD solid across the site. The    every pair and flip of the seven cells.
-                                                            block flow fills every empty site.          Later: the guard check's gate,
-                                                                                                        ``fc_fill_1``, gate rows.
+DR2    serious   A one-site cell or gap notches the rings   ``fc_fill_1`` and ``fc_tap_1`` draw tie     Now: the sign-off abutment check places
+                 (Act.b, pSD.b).                            Activ and pSD solid across the site. The    every pair side by side in every flip, and
+                                                            block flow fills every empty site.          each cell above and below itself and a
+                                                                                                        sample of the others. Later: the guard
+                                                                                                        check's gate, ``fc_fill_1``, gate rows.
 DR3    serious   ``fa_stage`` as the routed block lacks     The sampler stays the routed block.         Later: the sampler block.
                  row cells.
 DR4    minor     Row = false cells inherit the library      ``lef = ""`` or a block LEF.                Later: release 2 blocks.
@@ -70,11 +71,11 @@ simulation or the kit's Liberty.
 Review of the template change
 -----------------------------
 
-One reviewer, who saw only the requirements and the change, looked at the
-move to 14 tracks, the two rows of gate pads, the Metal1 and poly routing
-inside the cells, the static gate's hold pairs and the pin landings. The
-reviewer ran pytest, measured the drawn GDS and ran the sizing benches on
-schematic netlists, and did not rerun DRC or LVS, simulate extracted
+A review given only the requirements and the change looked at the move to
+14 tracks, the two rows of gate pads, the Metal1 and poly routing inside the
+cells, the static gate's hold pairs and the pin landings. It ran pytest,
+measured the drawn GDS and ran the sizing benches on schematic netlists,
+and did not rerun DRC or LVS, simulate extracted
 netlists, route a block or time CI on 2 cores. Figures in the table come from
 those runs of 2026-12-19 on the cells as they then stood.
 
@@ -116,8 +117,8 @@ Review of the output change
 ---------------------------
 
 The first fix for case 1 kept the paper's output NOR and added a second,
-small NOR to drive the feedback inverter. One reviewer, who saw only the
-requirements and that change, ran targeted benches of ``sizing/th22.py`` on
+small NOR to drive the feedback inverter. A review given only the
+requirements and that change ran targeted benches of ``sizing/th22.py`` on
 schematic netlists (not the full run, not DRC, LVS or extraction, not the
 logic check). Figures in the findings come from those runs of 2026-12-19;
 figures in the outcomes come from the full run of ``python3 sizing/th22.py``
@@ -165,13 +166,13 @@ L9     minor     Area, delay and energy moved against the        Partly answered
 Review of the inverter output
 -----------------------------
 
-The output inverter that landed got a reviewer of its own, who saw only the
-requirements and the change, and ran short ngspice runs on copies of
+The output inverter that landed got a review of its own, given only the
+requirements and the change, which ran short ngspice runs on copies of
 ``sizing/th22.py`` (schematic; not DRC, LVS, extraction, Liberty or the ring).
 Turnaround held at tt, ss and fs, Z followed THmn in every sequence tried, and
 the planted keeper cut failed from the first NULL. The delays in the outcomes
 come from the full run of ``python3 sizing/th22.py`` of 2026-12-19; the
-energies, areas and critical charges at 1 fF come from the reviewer's own
+energies, areas and critical charges at 1 fF come from that review's own
 runs of that day (areas from the LEF).
 
 =====  ========  ==============================================  ==============================================
@@ -203,3 +204,104 @@ M8     minor     The logic check's 178 us steps have not been    Open until the 
 M9     minor     The proposed gate was drawn as blocks only.     Fixed: ``doc/circuits.rst`` draws every device
                                                                  of both gates.
 =====  ========  ==============================================  ==============================================
+
+Review of the first landing
+---------------------------
+
+A review of the landing of the first cells ran the project as a new user
+would (fresh clone, empty HOME, both README commands on 2 cores), tried
+mutations on copies, fed bad input to the readers and ran a random DATA/NULL
+stress of the extracted TH22s. Each finding below names the test or run that
+covers it now. "pytest" means ``make pytest`` at the commit that adds this
+section, which ran every test named here.
+
+=====  ========  ==============================================  ==============================================
+No.    Severity  Failing case                                    Fix and cover
+=====  ========  ==============================================  ==============================================
+F1     serious   The Verilog model was checked against          Literal truth tables of every gate in
+                 ``Cell.next_z``, the function that writes it,   ``tests/test_verilog.py`` judge the Python
+                 so weights could be ignored unseen.             model, the UDP rows and the iverilog runs. A
+                                                                 copy with TH34w2's weight on B fails 4 tests,
+                                                                 one with weights ignored fails 7.
+F2     minor     Tests of helpers written in the test files,     Removed or made to assert on what the
+                 and two tests that asserted nothing.            product drew (``tests/test_template.py``).
+F3     minor     The LEF writer's branch for a port of no        Directions come from PININFO, and a port
+                 known direction had no test.                    with a missing or unknown direction stops the
+                                                                 writer (``tests/test_lef.py``).
+F4     minor     ``python -m flightcells.gds`` ended in a        One line and a non-zero exit for every cause
+                 traceback without PDK_ROOT or with a short      (``tests/test_gds.py``).
+                 PMOS band.
+F5     minor     The rule loader took a table without a rule     The loader holds the list of kit rules that
+                 that the scripts read, a missing grid, and a    the code reads and refuses a table without
+                 table that is not UTF-8.                        one. A test scans the code for rule names
+                                                                 (``tests/test_rules.py``).
+F6     minor     The CDL reader let bad numbers, repeated        Each fails with its file and line
+                 devices and parameters, a missing .ENDS, a      (``tests/test_cdl.py``).
+                 second .SUBCKT and unknown models through.
+F7     serious   Three cell lists could drift apart, and         One list in ``flightcells/library.py``,
+                 ``Cell.storage`` named N1 and Z while the       checked against the layout scripts, the
+                 layout labels N1 and X.                         schematics and the sign-off configuration.
+                                                                 Storage names are tested against the TEXT
+                                                                 labels of every drawn cell
+                                                                 (``tests/test_library.py``).
+F8     minor     Pin directions lived in ``library.py`` as well  Every CDL carries ``*.PININFO`` and the LEF
+                 as in the schematics.                           writer reads directions from it.
+F9     serious   LEF pins had no antenna areas, so OpenROAD      ANTENNAGATEAREA and ANTENNADIFFAREA measured
+                 could not check antennas in a block.            from the GDS. Gate areas are tested against
+                                                                 W times L from the CDL.
+F10    minor     ``sizing/th22.py`` kept its own copy of the     The sweeps read the schematics and override
+                 sizes.                                          only the swept devices
+                                                                 (``tests/test_sizing.py``).
+F11    minor     The Makefile touched the machine's own          A stamp file inside ``.venv``; klayout and
+                 interpreter, and versions were not pinned.      pytest pinned.
+F12    minor     ``.ci/run`` asked for rsync, and the band       rsync dropped; ``make bands``.
+                 command ran with the system python.
+F13    serious   ``gate_netlist(..., cut=True)`` put a fault     The drift run cuts the keeper with a patch
+                 switch in the product.                          that opens as a deliberate test bug, applied
+                                                                 to a copy of the schematic in its run folder.
+F14    serious   A random stress found the release case          ngspice cases in ``tests/cases/crossing``
+                 failing in both extracted TH22s.                (``tests/test_crossing.py``). Each failing
+                                                                 case is a ``release1:case`` row of
+                                                                 ``signoff/pending``, and the test fails when
+                                                                 a listed case starts to hold.
+F15    serious   ngspice 45 started two threads in every run.    ``flightcells/ngspice.py`` refuses a deck
+                                                                 without ``num_threads=1``
+                                                                 (``tests/test_ngspice.py``).
+F16    minor     Documents said what a person did, and the       Reworded. The flat island is 0.42 by 0.22 um
+                 template page disagreed with the rule table.    and the area table names its run.
+F17    minor     The review's findings had no table.             This section.
+F18    minor     Comments, headers and names did not follow      Rewritten in the files touched. The layout
+                 the project's style, and cell scripts indexed   scripts look devices up by name, and the
+                 devices by position.                            drawn GDS of every cell is unchanged
+                                                                 (klayout's LayoutDiff, before and after).
+=====  ========  ==============================================  ==============================================
+
+The release cases were written with the project's convention for a window:
+a ramp's time is its 50% point, counted from Z's 50% crossing. With A and B
+rising together, a 200 ps fall of A centred on the crossing would start
+before A had risen, so A rises 200 ps before B and B sets the gate. At 10 fF
+the proposed gate holds when A falls 50 ps after the crossing, and at ss and
+fs with 10 fF it holds at the crossing. Those cases are in as passing cases.
+A 20 ps fall at tt and 1 fF shows the failure in its plain form: Z reaches
+0.82 V and falls back to 0.
+
+The amended architecture's review (RA1 to RA5 of the design review of the
+architecture) is covered as follows.
+
+=====  ==============================================  ==============================================
+No.    Finding                                         Covered by
+=====  ==============================================  ==============================================
+RA1    The release bench fails the built proposed      Now: the release cases above, listed in
+       TH22.                                           ``signoff/pending``. Later: the release window
+                                                       bench of the output-form study.
+RA2    The proposed gate is slower than the static     Later: the output-form study, which sizes four
+       one.                                            forms and states plainly if none beats static.
+RA3    X can be the weakest node.                      Now: the sizing report's critical charges
+                                                       (schematic). Later: the output-form study keeps
+                                                       the weakest node at or above the static twin's.
+RA4    A full-cycle energy integral cannot see a       Later: the characteriser's energy cross-check
+       swapped edge.                                   integrates the DATA and NULL windows apart, at
+                                                       the least and greatest load (pending row).
+RA5    Leakage from VDD alone reads low.               Later: the characteriser takes leakage from VDD
+                                                       and every input source (pending row).
+=====  ==============================================  ==============================================

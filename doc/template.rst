@@ -4,9 +4,10 @@ Cell template
 Every flightcells cell sits on ``fc_site``, which is 0.48 um wide and 5.88 um
 high (14 Metal1 tracks of 0.42 um). Widths are whole sites. Rows flip as usual,
 so a row shares its VSS rail with the row below and its VDD rail with the row
-above. The site is in ``lef/fc_site.lef`` (CLASS CORE, SYMMETRY Y). All numbers
-below come from ``rules/sg13g2.toml``, and the layout scripts hold none of
-their own.
+above. The site is in ``lef/fc_site.lef`` (CLASS CORE, SYMMETRY Y). All rule
+numbers below come from ``rules/sg13g2.toml``. The layout scripts add only a
+few diffusion lengths of their own (0.30 and 0.60 um in ``fc_th22_1``), which
+make room for routing and sit above every rule.
 
 Rails, pins and tracks
 ----------------------
@@ -36,7 +37,7 @@ The inner segments face each other across the NWell edge. Input and output
 columns cross them on Metal1, so they are contacted only between columns,
 through Metal1 islands of 0.30 by 0.32 um that the LEF lists as obstructions.
 Where a channel wire passes close above or below the ring, a flat island of
-0.40 by 0.24 um is used instead. Each gate places its islands so that no two
+0.42 by 0.22 um is used instead. Each gate places its islands so that no two
 contacts on an inner segment are more than 4.8 um apart, and none is more than
 2.4 um from a cell edge (LU.d and LU.d1 allow 6 um from a contact).
 
@@ -69,10 +70,9 @@ drive-1 output pair, NMOS 0.74 um and PMOS 1.12 um, so Wn + Wp is 1.86 um and
 wider devices are fingered.
 
 The table was measured from the drawn ``fc_fill_4`` (rails and rings) and
-``fcs_th22_1`` (devices, pads and wells) by ``python3 -m flightcells.bands
-build/gds``, on the GDS of ``make gds`` at the commit that adds this page
-(2026-12-19). The test ``tests/test_template.py`` holds the drawn cells to the
-template's numbers.
+``fcs_th22_1`` (devices, pads and wells) by ``make bands``, on the GDS of
+``make gds`` at the commit that adds this page (2026-12-19). The test
+``tests/test_bands.py`` holds the drawn cells to the template's numbers.
 
 ==============================  ======  ======  ==============================
 Band (y in um)                  From    To      Set by
@@ -115,7 +115,7 @@ Areas
 
 Areas are width times height from the LEF, as the sign-off's ``area_um2``
 figures give them in the run ``signoff run signoff/flightcells.toml`` of
-2026-12-19 on the commit that last changed the cells.
+2026-12-19 at commit ``95083ea``.
 
 ==============  =====  ==========  ===========================
 Cell            Sites  Area (um2)  Against sg13g2_and2_1 (9.07)

@@ -1,9 +1,4 @@
-"""Measures the vertical bands of drawn cells from their GDS.
-
-Rails and ring segments are read from a fill cell, device Activ, pad rows and
-wells from a gate. The figures are what the layout holds, so they can be set
-beside the template's own numbers.
-"""
+"""Band table of the template, measured from the GDS of a fill cell and a gate."""
 
 import sys
 from pathlib import Path
@@ -11,9 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import rules as rule_table
-from .draw import open_cell
-
-DBU = 0.001
+from .draw import DBU, open_cell
 
 
 class BandError(ValueError):
@@ -49,18 +42,18 @@ def measure(gds_dir, rules, fill="fc_fill_4", gate="fcs_th22_1"):
     ties.sort(key=lambda b: b.bottom)
     rows.append(("VSS rail, Metal1", _span([metal[0]])))
 
-    # each ring is one merged polygon; a cut at mid-cell meets its outer
-    # and inner segments
+    # ring segments
+    # Each ring is one merged polygon. A cut at mid-cell meets its outer and
+    # inner segments.
     activ = _region(layout, cell, rules, "Activ")
-    strips = []
+    segments = []
     for polygon in activ.each():
         box = polygon.bbox()
         cut = db.Region(db.Box(box.left + (box.width() // 2) - 1, box.bottom, box.left + box.width() // 2 + 1, box.top))
-        pieces = sorted((p.bbox() for p in (activ & cut).merged().each()), key=lambda b: b.bottom)
-        strips += pieces
-    if len(strips) != 4:
-        raise BandError(f"{fill} rings cut at mid-cell give {len(strips)} segments, not 4")
-    strips.sort(key=lambda b: b.bottom)
+        segments += (p.bbox() for p in (activ & cut).merged().each())
+    if len(segments) != 4:
+        raise BandError(f"{fill} rings cut at mid-cell give {len(segments)} segments, not 4")
+    segments.sort(key=lambda b: b.bottom)
 
     layout_gate, cell_gate = _read(gds_dir / f"{gate}.gds", gate)
     activ_gate = _region(layout_gate, cell_gate, rules, "Activ")
@@ -71,26 +64,30 @@ def measure(gds_dir, rules, fill="fc_fill_4", gate="fcs_th22_1"):
     pmos = [b for b in devices if b.bottom >= well.bottom]
     if not nmos or not pmos:
         raise BandError(f"{gate} has no device Activ in one of its bands")
+
+    # gate pad rows
     cuts = db.Region(cell_gate.begin_shapes_rec(layout_gate.layer(*rules.layer("Cont"))))
-    pads = sorted({round(c.bbox().center().y * DBU, 3) for c in (cuts & poly).each()})
+    centres = sorted({c.bbox().center().y for c in (cuts & poly).each()})
     half = rules["Cnt.a"] / 2 + rules["Cnt.d"]
 
+    def pad_rows(low, high):
+        return [(f"gate pads, contacts at {y * DBU:.2f}", (round(y * DBU - half, 3), round(y * DBU + half, 3)))
+                for y in centres if low < y < high]
+
     rows += [
-        ("ptap outer segment, Activ", _span([strips[0]])),
+        ("ptap outer segment, Activ", _span([segments[0]])),
         ("NMOS Activ", _span(nmos)),
     ]
-    rows += [(f"gate pads, contacts at {y:.2f}", (round(y - half, 3), round(y + half, 3)))
-             for y in pads if y / DBU < well.bottom and y > 0.5]
+    rows += pad_rows(max(b.top for b in nmos), segments[1].bottom)
     rows += [
-        ("inner ptap segment, Activ", _span([strips[1]])),
+        ("inner ptap segment, Activ", _span([segments[1]])),
         ("NWell lower edge", (round(well.bottom * DBU, 3), round(well.bottom * DBU, 3))),
-        ("inner ntap segment, Activ", _span([strips[2]])),
+        ("inner ntap segment, Activ", _span([segments[2]])),
     ]
-    rows += [(f"gate pads, contacts at {y:.2f}", (round(y - half, 3), round(y + half, 3)))
-             for y in pads if y / DBU > well.bottom and y < rules["height"] - 0.5]
+    rows += pad_rows(segments[2].top, min(b.bottom for b in pmos))
     rows += [
         ("PMOS Activ", _span(pmos)),
-        ("ntap outer segment, Activ", _span([strips[3]])),
+        ("ntap outer segment, Activ", _span([segments[3]])),
         ("VDD rail, Metal1", _span([metal[1]])),
         ("NWell upper edge", (round(well.top * DBU, 3), round(well.top * DBU, 3))),
     ]

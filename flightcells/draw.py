@@ -1,9 +1,8 @@
 """klayout.db drawing primitives for the cell scripts.
 
-A Canvas holds one cell. Every box is given in um, must sit on the
-manufacturing grid and must be at least as wide as the kit's width rule for
-its layer; anything else is refused before it reaches the GDS. Metal1 boxes
-carry the net that they belong to, so that ports can be marked as pins.
+A Canvas holds one cell, drawn in um. It refuses a box that is off the
+manufacturing grid or narrower than the kit's width rule for its layer. Metal1
+boxes carry their net, which lets the canvas mark pins and refuse shorts.
 """
 
 import klayout.db as db
@@ -11,6 +10,10 @@ import klayout.db as db
 from .rules import RuleError
 
 DBU = 0.001
+
+# A pin landing holds one Via1 (V1.a, 0.19 um) with the kit's Metal1 enclosure
+# of 0.01 um at its sides and 0.05 um at its ends (V1.c, V1.c1).
+LANDING = (0.21, 0.29)
 
 WIDTH_RULE = {
     "Activ": "Act.a",
@@ -120,7 +123,7 @@ class Canvas:
                 least = min(least, _gap(box, shape))
         return least
 
-    def landing(self, net, points, width, size=(0.21, 0.29)):
+    def landing(self, net, points, width, size=LANDING):
         """A via landing for a pin at the first cross point that fits.
 
         Each point is a (x, y) cross point of the routing grid. The pad is
@@ -146,8 +149,8 @@ class Canvas:
                 else:
                     left, right = pad.right, nearest.left
                 pieces.append(db.Box(left, pad.bottom, right, pad.top))
-            # a gap to the net's own Metal1 must close or be a full space,
-            # because a sliver between the two is a notch
+            # A gap to the net's own Metal1 must close or be a full space,
+            # because a sliver between the two is a notch.
             notch = any(0 < _gap(piece, shape) < space - 1e-9 for piece in pieces for shape in own)
             if not notch and all(self.clearance(piece, net, edge) >= space - 1e-9 for piece in pieces):
                 for piece in pieces:

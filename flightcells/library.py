@@ -27,7 +27,6 @@ class Cell:
     threshold: int = 0
     weights: dict = field(default_factory=dict)
     topology: str = ""              # proposed or static, for threshold gates
-    sites: int = 0
     storage: tuple = ()             # storage-node labels on the TEXT layer
 
     @property
@@ -60,10 +59,10 @@ def threshold_gate(gate, topology, drive=1):
         raise KeyError(f"unknown threshold gate {gate!r}")
     threshold, inputs, weights = GATES[gate]
     for pin, weight in weights.items():
-        if pin not in inputs or not isinstance(weight, int) or weight < 1:
+        if pin not in inputs or isinstance(weight, bool) or not isinstance(weight, int) or weight < 1:
             raise ValueError(f"{gate}: weight {weight!r} on {pin!r} is not a whole number on an input")
     prefix = {"proposed": "fc", "static": "fcs"}[topology]
-    storage = ("N1", "Z") if topology == "proposed" else ("N", "Z")
+    storage = ("N1", "X") if topology == "proposed" else ("N", "Z")
     return Cell(f"{prefix}_{gate}_{drive}", "threshold", inputs, ("Z",), threshold,
                 dict(weights), topology, storage=storage)
 

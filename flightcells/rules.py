@@ -32,6 +32,15 @@ KNOWN_LAYERS = {
     "TEXT": (63, 0),
     "prBoundary": (189, 4),
 }
+# kit rules that the generator reads by name
+KIT_RULES = (
+    "Act.a", "Act.b", "Act.c",
+    "Gat.a", "Gat.b", "Gat.c", "Gat.d",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "M1.a", "M1.b", "M1.c1",
+    "NW.a", "NW.e", "NW.f",
+    "pSD.a", "pSD.c1", "pSD.i",
+)
 HARDENING = ("ring.width", "ring.gap", "node.spacing")
 TEMPLATE = (
     "site_width", "height", "rail_width", "metal1_pitch", "metal2_pitch",
@@ -78,6 +87,17 @@ def _number(where, value):
     return float(value)
 
 
+def _read_text(path, what):
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise RuleError(f"can't read {what} {path}: {error}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise RuleError(f"{what} {path} is not UTF-8 text ({error.reason} at byte {error.start})") from None
+
+
 def kit_values(pdk_root=None):
     """The kit's rule values, keyed by the rule names of the document.
 
@@ -90,16 +110,15 @@ def kit_values(pdk_root=None):
     path = Path(root) / KIT / KIT_VALUES
     try:
         raw = json.loads(path.read_text())["drc_rules"]
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise RuleError(f"can't read the kit's rule values from {path}: {error}") from None
+    if not isinstance(raw, dict):
+        raise RuleError(f"can't read the kit's rule values from {path}: drc_rules is not a table")
     values = {key.replace("_", ".", 1): value for key, value in raw.items() if "_" in key}
 
     for name in KIT_TABLES:
         path = Path(root) / KIT / name
-        try:
-            lines = path.read_text().splitlines()
-        except OSError as error:
-            raise RuleError(f"can't read the kit's rule table {path}: {error}") from None
+        lines = _read_text(path, "the kit's rule table").splitlines()
         found = 0
         for line in lines:
             cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -131,7 +150,9 @@ def parse(text, reference):
     if extra:
         raise RuleError(f"rule table has unknown sections {sorted(extra)}")
 
-    grid = _number("grid.manufacturing", data["grid"].get("manufacturing"))
+    if "manufacturing" not in data["grid"]:
+        raise RuleError("rule table has no grid.manufacturing")
+    grid = _number("grid.manufacturing", data["grid"]["manufacturing"])
     if grid <= 0:
         raise RuleError("grid.manufacturing must be positive")
 
@@ -154,12 +175,18 @@ def parse(text, reference):
         value = _number(f"kit rule {name}", value)
         if name not in reference:
             raise RuleError(f"kit rule {name} is not in the layout rules document")
-        document = float(reference[name])
+        document = reference[name]
+        if isinstance(document, bool) or not isinstance(document, (int, float)) or not math.isfinite(document):
+            raise RuleError(f"kit rule {name} has no value in the layout rules document ({document!r})")
+        document = float(document)
         if kind in ("min", "area") and value < document - 1e-9:
             raise RuleError(f"kit rule {name} = {value} is below the document's minimum {document}")
         if kind == "max" and value > document + 1e-9:
             raise RuleError(f"kit rule {name} = {value} is above the document's maximum {document}")
         kit[name], kinds[name] = value, kind
+    for name in KIT_RULES:
+        if name not in kit:
+            raise RuleError(f"rule table has no kit rule {name!r}")
 
     hardening = {}
     for name in HARDENING:
@@ -190,9 +217,5 @@ def parse(text, reference):
 
 
 def load(path=TABLE, pdk_root=None):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RuleError(f"can't read the rule table {path}: {error}") from None
+    text = _read_text(Path(path), "the rule table")
     return parse(text, kit_values(pdk_root))

@@ -1,16 +1,30 @@
-"""The fc_site row template: rails, guard rings, wells, implants and device strips.
+"""Row template of fc_site and the device strips that are drawn on it.
 
-Every cell is a frame of whole sites with its own ptap ring round the NMOS band
-and ntap ring round the PMOS band. Side and outer ring segments are centred on
-the cell edges, so abutted cells draw one shared segment. Devices sit in one
-row per band; a strip is a chain of diffusion nodes and gates drawn left to
-right, and returns the places that the cell script wires with Metal1.
+Every cell is a frame of whole sites, with a ptap ring round the NMOS band and
+an ntap ring round the PMOS band. Side and outer ring segments are centred on
+the cell edges, which lets abutted cells share one segment. A strip is a chain
+of diffusion nodes and gates drawn left to right in one band, and the cell
+script wires the places that it returns.
 """
 
+import math
 from dataclasses import dataclass, field
 
-from .draw import Canvas
+from .draw import DBU, Canvas
 from .rules import RuleError
+
+# search step for island places
+ISLAND_STEP = 0.05
+
+# Cross points are ranked by their distance from the net's own Metal1, a
+# vertical step counting four horizontal ones, because a landing joins its net
+# only by a horizontal bar. Points further than LANDING_REACH are not tried.
+VERTICAL_WEIGHT = 4
+LANDING_REACH = 0.6
+
+# The crossunder poly is as wide as the Metal1 wires that it joins, where
+# Gat.a would allow 0.13 um.
+CROSSUNDER_WIDTH = 0.16
 
 
 def snap(value, grid=0.005):
@@ -20,50 +34,61 @@ def snap(value, grid=0.005):
 class Template:
     def __init__(self, rules):
         self.rules = rules
-        r = rules
-        self.site = r["site_width"]
-        self.height = r["height"]
-        self.ring = r["ring.width"]
-        self.gap = r["ring.gap"]
-        self.pad = r["Cnt.a"] + 2 * r["Cnt.d"]
-        self.pad_gap = max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"])
+        self.site_width = rules["site_width"]
+        self.height = rules["height"]
+        self.ring_width = rules["ring.width"]
+        self.ring_gap = rules["ring.gap"]
+        self.pad_size = rules["Cnt.a"] + 2 * rules["Cnt.d"]
+        self.pad_gap = max(rules["Gat.d"], rules["Cnt.e"] - rules["Cnt.d"])
 
-        # vertical bands, from the VSS rail centre up; each band has two
-        # rows of gate pads, so that a row-2 poly bar can pass over gates
-        # whose pads sit in row 1
-        half = self.ring / 2
-        step = self.pad + r["Gat.b"]
-        self.nmos_bottom = snap(half + self.gap)
-        self.nmos_top = snap(self.nmos_bottom + r["nmos_width"])
-        self.npad = (snap(self.nmos_top + self.pad_gap + self.pad / 2),
-                     snap(self.nmos_top + self.pad_gap + self.pad / 2 + step))
-        self.ptap_bottom = snap(max(self.npad[1] + self.pad / 2 + self.pad_gap, self.nmos_top + self.gap))
-        self.ptap_top = snap(self.ptap_bottom + self.ring)
-        self.nwell_edge = snap(self.ptap_top + r["NW.f"])
-        self.ntap_bottom = snap(self.nwell_edge + r["NW.e"])
-        self.ntap_top = snap(self.ntap_bottom + self.ring)
-        self.pmos_top = snap(self.height - half - self.gap)
-        row2 = snap(self.ntap_top + self.pad_gap + self.pad / 2)
-        self.ppad = (snap(row2 + step), row2)
-        self.pmos_bottom = snap(max(self.ppad[0] + self.pad / 2 + self.pad_gap, self.ntap_top + self.gap))
-        self.nwell_top = snap(self.height + half + r["NW.e"])
-        self.inset = snap(half + self.gap)
+        # vertical bands from the VSS rail centre up
+        # Each band has two rows of gate pads. A poly bar in row 2 can then
+        # pass over gates whose pads sit in row 1.
+        half = self.ring_width / 2
+        step = self.pad_size + rules["Gat.b"]
+        self.nmos_bottom = snap(half + self.ring_gap)
+        self.nmos_top = snap(self.nmos_bottom + rules["nmos_width"])
+        self.nmos_pads = (snap(self.nmos_top + self.pad_gap + self.pad_size / 2),
+                          snap(self.nmos_top + self.pad_gap + self.pad_size / 2 + step))
+        self.ptap_bottom = snap(max(self.nmos_pads[1] + self.pad_size / 2 + self.pad_gap,
+                                    self.nmos_top + self.ring_gap))
+        self.ptap_top = snap(self.ptap_bottom + self.ring_width)
+        self.nwell_edge = snap(self.ptap_top + rules["NW.f"])
+        self.ntap_bottom = snap(self.nwell_edge + rules["NW.e"])
+        self.ntap_top = snap(self.ntap_bottom + self.ring_width)
+        self.pmos_top = snap(self.height - half - self.ring_gap)
+        row2 = snap(self.ntap_top + self.pad_gap + self.pad_size / 2)
+        self.pmos_pads = (snap(row2 + step), row2)
+        self.pmos_bottom = snap(max(self.pmos_pads[0] + self.pad_size / 2 + self.pad_gap,
+                                    self.ntap_top + self.ring_gap))
+        self.nwell_top = snap(self.height + half + rules["NW.e"])
+        self.inset = snap(half + self.ring_gap)
 
-        # Metal1 routing levels: one track inside each band, under the
-        # row-1 pads (NMOS) or over the signal contacts (PMOS), and three
-        # channel tracks between the row-2 pads; poly crosses under in the
-        # NWell gap between the inner rings
-        wire = r["M1.a"]
-        cut = r["Cnt.a"] + 2 * r["M1.c1"]
-        self.track_n = snap(self.nmos_bottom + r["Cnt.c"] + cut - r["M1.c1"] + r["M1.b"] + wire / 2)
-        self.track_p = snap(self.pmos_bottom + r["Cnt.c"] + cut - r["M1.c1"] + r["M1.b"] + wire / 2)
-        low = self.npad[1] + r["Cnt.a"] / 2 + r["M1.c1"] + r["M1.b"] + wire / 2
-        high = self.ppad[1] - r["Cnt.a"] / 2 - r["M1.c1"] - r["M1.b"] - wire / 2
+        # routing tracks
+        # Each band has one Metal1 track, under the row-1 pads (NMOS) or over
+        # the signal contacts (PMOS). Three channel tracks run between the
+        # row-2 pads, and poly crosses under them in the NWell gap.
+        wire = rules["M1.a"]
+        cut = rules["Cnt.a"] + 2 * rules["M1.c1"]
+        self.nmos_track = snap(self.nmos_bottom + rules["Cnt.c"] + cut - rules["M1.c1"] + rules["M1.b"] + wire / 2)
+        self.pmos_track = snap(self.pmos_bottom + rules["Cnt.c"] + cut - rules["M1.c1"] + rules["M1.b"] + wire / 2)
+        low = self.nmos_pads[1] + rules["Cnt.a"] / 2 + rules["M1.c1"] + rules["M1.b"] + wire / 2
+        high = self.pmos_pads[1] - rules["Cnt.a"] / 2 - rules["M1.c1"] - rules["M1.b"] - wire / 2
         self.channel = (snap(low), snap((low + high) / 2), snap(high))
         self.cross = snap((self.ptap_top + self.ntap_bottom) / 2)
-        if self.pmos_top - self.pmos_bottom < r["pmos_width"] - 1e-9:
+
+        # pads beside contact columns
+        # A pad moved by pad_shift away from the contact column next to its
+        # gate keeps M1.b from that column. An uncontacted node of pad_node
+        # keeps Gat.b between two pads in one row, or between a gate line and
+        # a pad moved by pad_shift towards it.
+        column = rules["Gat.a"] / 2 + rules["Cnt.f"] + rules["Cnt.a"] / 2
+        self.pad_shift = snap(rules["Cnt.a"] + rules["M1.b"] - column)
+        self.pad_node = snap(rules["Gat.b"] + self.pad_size - rules["Gat.a"])
+
+        if self.pmos_top - self.pmos_bottom < rules["pmos_width"] - 1e-9:
             raise RuleError(f"the template leaves {self.pmos_top - self.pmos_bottom:.3f} um for the PMOS band, "
-                            f"under pmos_width {r['pmos_width']}")
+                            f"under pmos_width {rules['pmos_width']}")
 
     # placement grid of pins
     def track_x(self, k):
@@ -73,7 +98,12 @@ class Template:
         return snap(k * self.rules["metal1_pitch"])
 
     def width(self, sites):
-        return snap(sites * self.site)
+        return snap(sites * self.site_width)
+
+    def sites_for(self, *strips):
+        """Least whole sites that hold the strips and the ring inset on the right."""
+        right = max(strip.right for strip in strips) + self.inset
+        return math.ceil(round(right / self.site_width, 6))
 
     def frame(self, canvas, sites, solid=False, islands="placed"):
         """Rails, both rings, wells, implants and the boundary of a cell.
@@ -81,11 +111,11 @@ class Template:
         A cell with inner ring segments gives its island places, or
         "placed" when it calls place_islands() once its routing is drawn.
         """
-        r = self.rules
+        rules = self.rules
         width = self.width(sites)
-        half = self.ring / 2
-        enclose = r["pSD.c1"]
-        rail = r["rail_width"] / 2
+        half = self.ring_width / 2
+        enclose = rules["pSD.c1"]
+        rail = rules["rail_width"] / 2
 
         canvas.box("prBoundary", 0, 0, width, self.height)
         canvas.box("Metal1", 0, -rail, width, rail, "VSS")
@@ -93,8 +123,8 @@ class Template:
 
         # ptap ring in the substrate and ntap ring in the NWell
         for bottom, top in ((-half, self.ptap_top), (self.ntap_bottom, self.height + half)):
-            canvas.box("Activ", -half, bottom, width + half, bottom + self.ring)
-            canvas.box("Activ", -half, top - self.ring, width + half, top)
+            canvas.box("Activ", -half, bottom, width + half, bottom + self.ring_width)
+            canvas.box("Activ", -half, top - self.ring_width, width + half, top)
             if solid:
                 canvas.box("Activ", -half, bottom, width + half, top)
             else:
@@ -102,7 +132,7 @@ class Template:
                 canvas.box("Activ", width - half, bottom, width + half, top)
 
         low, high = -half - enclose, self.ptap_top + enclose
-        canvas.box("pSD", -half - enclose, low, width + half + enclose, -half + self.ring + enclose)
+        canvas.box("pSD", -half - enclose, low, width + half + enclose, -half + self.ring_width + enclose)
         canvas.box("pSD", -half - enclose, self.ptap_bottom - enclose, width + half + enclose, high)
         if solid:
             canvas.box("pSD", -half - enclose, low, width + half + enclose, high)
@@ -110,13 +140,13 @@ class Template:
             canvas.box("pSD", -half - enclose, low, half + enclose, high)
             canvas.box("pSD", width - half - enclose, low, width + half + enclose, high)
         if not solid:
-            canvas.box("pSD", self.inset - r["pSD.i"], self.pmos_bottom - r["pSD.i"],
-                       width - self.inset + r["pSD.i"], self.pmos_top + r["pSD.i"])
+            canvas.box("pSD", self.inset - rules["pSD.i"], self.pmos_bottom - rules["pSD.i"],
+                       width - self.inset + rules["pSD.i"], self.pmos_top + rules["pSD.i"])
 
-        well = half + r["NW.e"]
+        well = half + rules["NW.e"]
         canvas.box("NWell", -well, self.nwell_edge, width + well, self.nwell_top)
 
-        # outer segments are contacted under the rails at every site
+        # outer segments contacted under the rails at every site
         for k in range(sites):
             x = self.track_x(k)
             canvas.contact(x, 0)
@@ -125,7 +155,7 @@ class Template:
         canvas.islands_due = not solid and islands == "placed"
         if solid or islands == "placed":
             return width
-        island_pitch(r, list(islands), width)
+        island_pitch(rules, list(islands), width)
         for x in islands:
             self.island(canvas, x, "ptap")
             self.island(canvas, x, "ntap")
@@ -133,16 +163,16 @@ class Template:
 
     def _island(self, x, ring, flat):
         """Net, contact height and extent of an island on one inner segment."""
-        r = self.rules
+        rules = self.rules
         if flat:
-            w, h = r["island_flat_width"] / 2, r["island_flat_height"] / 2
+            half_width, half_height = rules["island_flat_width"] / 2, rules["island_flat_height"] / 2
         else:
-            w, h = r["island_width"] / 2, r["island_height"] / 2
+            half_width, half_height = rules["island_width"] / 2, rules["island_height"] / 2
         if ring == "ptap":
             y, net = snap((self.ptap_bottom + self.ptap_top) / 2), "VSS.island"
         else:
             y, net = snap((self.ntap_bottom + self.ntap_top) / 2), "VDD.island"
-        return net, y, (x - w, y - h, x + w, y + h)
+        return net, y, (x - half_width, y - half_height, x + half_width, y + half_height)
 
     def island(self, canvas, x, ring, flat=False):
         """A contact on an inner ring segment under a Metal1 island.
@@ -158,23 +188,22 @@ class Template:
         """Islands on both inner ring segments, clear of the cell's Metal1.
 
         From the left, each island takes the furthest free place that keeps
-        the contact pitch; a flat island is tried where a tall one does not fit.
+        the contact pitch. A flat island is tried where a tall one does not fit.
         """
-        r = self.rules
+        rules = self.rules
         width = self.width(sites)
         edge = canvas.units(width)
-        pitch = r["inner_contact_pitch"]
-        step = 0.05
+        pitch = rules["inner_contact_pitch"]
 
         def fits(x, ring, flat):
             net, _, box = self._island(x, ring, flat)
-            return canvas.clearance(canvas.box_units(*box), net, edge) >= r["M1.b"] - 1e-9
+            return canvas.clearance(canvas.box_units(*box), net, edge) >= rules["M1.b"] - 1e-9
 
         for ring in ("ptap", "ntap"):
             placed, last = [], 0.0
             while not placed or width - last > pitch / 2 + 1e-9:
                 reach = pitch / 2 if not placed else last + pitch
-                candidates = [snap(reach - k * step) for k in range(int(reach / step) + 1)]
+                candidates = [snap(reach - k * ISLAND_STEP) for k in range(int(reach / ISLAND_STEP) + 1)]
                 choice = next(((x, flat) for x in candidates if last + 1e-9 < x < width
                                for flat in (False, True) if fits(x, ring, flat)), None)
                 if choice is None:
@@ -182,15 +211,19 @@ class Template:
                 self.island(canvas, choice[0], ring, flat=choice[1])
                 placed.append(choice[0])
                 last = choice[0]
-            island_pitch(r, placed, width)
+            island_pitch(rules, placed, width)
         canvas.islands_due = False
 
     def pins(self, canvas, nets, sites):
         """Via landings for signal pins on free cross points of the grid."""
         width = self.width(sites)
-        rows = [self.track_y(k) for k in range(2, round(self.height / self.rules["metal1_pitch"]) - 1)]
+
+        # Metal1 tracks clear of the rails
+        tracks = round(self.height / self.rules["metal1_pitch"])
+        rows = [self.track_y(k) for k in range(2, tracks - 1)]
         rows.sort(key=lambda y: abs(y - self.cross))
         columns = [self.track_x(k) for k in range(sites)]
+
         for net in nets:
             own = [box for box, owner in canvas.metal if owner == net]
             if not own:
@@ -200,13 +233,14 @@ class Template:
                 x, y = point
                 gaps = []
                 for box in own:
-                    dx = max(box.left * 0.001 - x, x - box.right * 0.001, 0)
-                    dy = max(box.bottom * 0.001 - y, y - box.top * 0.001, 0)
-                    gaps.append(dx + 4 * dy)
+                    dx = max(box.left * DBU - x, x - box.right * DBU, 0)
+                    dy = max(box.bottom * DBU - y, y - box.top * DBU, 0)
+                    gaps.append(dx + VERTICAL_WEIGHT * dy)
                 return min(gaps)
 
-            points = sorted(((x, y) for y in rows for x in columns), key=lambda p: (round(reach(p), 3), abs(p[1] - self.cross)))
-            canvas.landing(net, [p for p in points if reach(p) < 0.6], width)
+            points = sorted(((x, y) for y in rows for x in columns),
+                            key=lambda point: (round(reach(point), 3), abs(point[1] - self.cross)))
+            canvas.landing(net, [point for point in points if reach(point) < LANDING_REACH], width)
 
 
 @dataclass
@@ -233,11 +267,12 @@ class Gate:
     x: float = 0.0
     pad_x: float = 0.0
     pad_y: float = 0.0
+    name: str = ""
 
 
 def gate(device, **options):
-    """A gate drawn as the schematic sizes one device."""
-    return Gate(device.gate, device.w, l=device.l, **options)
+    """A gate drawn as the schematic sizes one device, named after it."""
+    return Gate(device.gate, device.w, l=device.l, name=device.name, **options)
 
 
 class Strip:
@@ -252,27 +287,32 @@ class Strip:
             want = Node if k % 2 == 0 else Gate
             if not isinstance(item, want):
                 raise RuleError(f"strip item {k} should be a {want.__name__}")
-        self.t = template
+        self.template = template
         self.kind = kind
         self.items = items
         self.nodes = items[0::2]
         self.gates = items[1::2]
         self.bars = dict(bars or {})
-        for name in {g.bar for g in self.gates if g.bar}:
+        for name in {gate.bar for gate in self.gates if gate.bar}:
             if name not in self.bars:
                 raise RuleError(f"bar {name} has no contact place")
-            rows = {g.row for g in self.gates if g.bar == name}
-            nets = {g.net for g in self.gates if g.bar == name}
+            rows = {gate.row for gate in self.gates if gate.bar == name}
+            nets = {gate.net for gate in self.gates if gate.bar == name}
             if len(rows) != 1 or len(nets) != 1:
                 raise RuleError(f"bar {name} joins gates of several rows or nets")
         self._place(x0)
 
+    def _band(self):
+        if self.kind == "n":
+            return self.template.rules["nmos_width"]
+        return self.template.pmos_top - self.template.pmos_bottom
+
     def _cut_span(self, node):
         """Contact centres of a node, packed from the rail or the inner edge
         of its band, and the Activ span that must enclose them."""
-        r = self.t.rules
-        size, space, enclose = r["Cnt.a"], r["Cnt.b"], r["Cnt.c"]
-        low, high = self._span(self.t.rules["nmos_width"] if self.kind == "n" else self.t.pmos_top - self.t.pmos_bottom)
+        rules = self.template.rules
+        size, space, enclose = rules["Cnt.a"], rules["Cnt.b"], rules["Cnt.c"]
+        low, high = self._span(self._band())
         from_top = (self.kind == "p") == (node.side == "rail")
         ys = []
         for k in range(node.contacts):
@@ -289,34 +329,34 @@ class Strip:
 
     def _clear(self, k, side):
         """Room a contact on node k keeps from the gate on one side."""
-        r = self.t.rules
+        rules = self.template.rules
         j = k + side
         if j < 0 or j >= len(self.items):
-            return r["Cnt.c"]
+            return rules["Cnt.c"]
         _, span = self._cut_span(self.items[k])
         if not self._covers(self.items[j], span):
-            return r["Gat.d"] + r["Cnt.c"]
-        return r["Cnt.f"]
+            return rules["Gat.d"] + rules["Cnt.c"]
+        return rules["Cnt.f"]
 
     def _place(self, x0):
-        r = self.t.rules
+        rules = self.template.rules
         cursor = x0
         last = len(self.items) - 1
         for k, item in enumerate(self.items):
             if isinstance(item, Gate):
-                if item.l < r["Gat.a"] or item.w < r["Act.a"]:
+                if item.l < rules["Gat.a"] or item.w < rules["Act.a"]:
                     raise RuleError(f"gate {item.net} is {item.w}/{item.l}, under Act.a or Gat.a")
                 item.x = snap(cursor + item.l / 2)
                 cursor = snap(cursor + item.l)
                 continue
             if item.contacts:
                 left, right = self._clear(k, -1), self._clear(k, 1)
-                least = left + r["Cnt.a"] + right
+                least = left + rules["Cnt.a"] + right
             elif k in (0, last):
                 raise RuleError(f"end node {item.net} of a strip must be contacted")
             else:
                 left = right = 0
-                least = r["Gat.b"]
+                least = rules["Gat.b"]
             length = snap(max(item.length, least))
             item.left, item.right = cursor, snap(cursor + length)
             if item.contacts:
@@ -327,7 +367,7 @@ class Strip:
             cursor = item.right
         self.left = self.items[0].left
         self.right = self.items[-1].right
-        rows = self.t.npad if self.kind == "n" else self.t.ppad
+        rows = self.template.nmos_pads if self.kind == "n" else self.template.pmos_pads
         for gate in self.gates:
             if gate.row not in (1, 2):
                 raise RuleError(f"gate {gate.net}: pad row {gate.row} is neither 1 nor 2")
@@ -336,47 +376,50 @@ class Strip:
 
     def _span(self, w):
         if self.kind == "n":
-            return self.t.nmos_bottom, snap(self.t.nmos_bottom + w)
-        return snap(self.t.pmos_top - w), self.t.pmos_top
+            return self.template.nmos_bottom, snap(self.template.nmos_bottom + w)
+        return snap(self.template.pmos_top - w), self.template.pmos_top
 
     def draw(self, canvas):
-        r = self.t.rules
-        if self.kind == "n" and self.gates and max(g.w for g in self.gates) > r["nmos_width"] + 1e-9:
+        rules = self.template.rules
+        if self.kind == "n" and self.gates and max(gate.w for gate in self.gates) > rules["nmos_width"] + 1e-9:
             raise RuleError("an NMOS is wider than the band")
-        if self.kind == "p" and max(g.w for g in self.gates) > self.t.pmos_top - self.t.pmos_bottom + 1e-9:
+        if self.kind == "p" and max(gate.w for gate in self.gates) > self._band() + 1e-9:
             raise RuleError("a PMOS is wider than the band")
 
-        # a node takes the narrower width of its two gates; the wider gate
-        # carries its own width Act.c into the node, and the step must
-        # still clear the narrower gate by Gat.d
+        # diffusion nodes
+        # A node takes the narrower width of its two gates. The wider gate
+        # carries its own width Act.c into the node, and the width step must
+        # still keep Gat.d from the narrower gate.
         last = len(self.items) - 1
-        reach = r["Act.c"]
+        reach = rules["Act.c"]
         for k, item in enumerate(self.items):
             if isinstance(item, Gate):
                 continue
             near = [self.items[j] for j in (k - 1, k + 1) if 0 <= j <= last]
-            widths = {round(g.w, 6) for g in near}
-            if len(widths) > 1 and item.right - item.left < reach + r["Gat.d"] - 1e-9:
+            widths = {round(gate.w, 6) for gate in near}
+            if len(widths) > 1 and item.right - item.left < reach + rules["Gat.d"] - 1e-9:
                 raise RuleError(f"node {item.net} between gates of widths {sorted(widths)} is "
                                 f"shorter than Act.c plus Gat.d")
-            low, high = self._span(min(g.w for g in near))
+            low, high = self._span(min(gate.w for gate in near))
             canvas.box("Activ", item.left, low, item.right, high)
             if item.contacts:
                 _, span = self._cut_span(item)
-                if any(not self._covers(g, span) for g in near):
-                    # the contacts sit on a pad that reaches them from the
-                    # rail side and keeps Gat.d from the gates that miss them
+                if any(not self._covers(gate, span) for gate in near):
+                    # Contacts that a gate does not cover sit on an Activ pad
+                    # from the rail side, held back Gat.d from that gate.
                     pad_left, pad_right = item.left, item.right
                     if k > 0 and not self._covers(self.items[k - 1], span):
-                        pad_left = snap(pad_left + r["Gat.d"])
+                        pad_left = snap(pad_left + rules["Gat.d"])
                     if k < last and not self._covers(self.items[k + 1], span):
-                        pad_right = snap(pad_right - r["Gat.d"])
+                        pad_right = snap(pad_right - rules["Gat.d"])
                     if self.kind == "n":
                         low, high = low, max(high, span[1])
                     else:
                         low, high = min(low, span[0]), high
                     canvas.box("Activ", pad_left, low, pad_right, high)
             self._cut(canvas, item, low, high)
+
+        # gate Activ
         for k, item in enumerate(self.items):
             if not isinstance(item, Gate):
                 continue
@@ -386,15 +429,16 @@ class Strip:
             low, high = self._span(item.w)
             canvas.box("Activ", x1, low, x2, high)
 
+        # poly, pads and bars
         for gate in self.gates:
             for box in self._poly(gate):
                 canvas.box("GatPoly", *box)
             if not gate.bar:
                 self._pad_contact(canvas, gate.pad_x, gate.pad_y, gate.net)
         for name, x in self.bars.items():
-            members = [g for g in self.gates if g.bar == name]
+            members = [gate for gate in self.gates if gate.bar == name]
             left, y, right, _ = self._bar_box(name)
-            canvas.box("GatPoly", left, y, right, y + self.t.pad)
+            canvas.box("GatPoly", left, y, right, y + self.template.pad_size)
             if x is None:
                 continue
             y = members[0].pad_y
@@ -403,28 +447,28 @@ class Strip:
 
     def _bar_box(self, name):
         """A bar reaches from its first pad to its last, and to its contact."""
-        half = self.t.pad / 2
-        members = [g for g in self.gates if g.bar == name]
-        xs = [g.pad_x for g in members] + ([self.bars[name]] if self.bars[name] is not None else [])
+        half = self.template.pad_size / 2
+        members = [gate for gate in self.gates if gate.bar == name]
+        xs = [gate.pad_x for gate in members] + ([self.bars[name]] if self.bars[name] is not None else [])
         y = members[0].pad_y
         return (snap(min(xs) - half), snap(y - half), snap(max(xs) + half), snap(y + half))
 
     def _pad_contact(self, canvas, x, y, net):
-        r = self.t.rules
-        cap = r["M1.c1"] + r["Cnt.a"] / 2
+        rules = self.template.rules
+        cap = rules["M1.c1"] + rules["Cnt.a"] / 2
         canvas.contact(x, y)
-        canvas.box("Metal1", x - r["Cnt.a"] / 2, y - cap, x + r["Cnt.a"] / 2, y + cap, net)
+        canvas.box("Metal1", x - rules["Cnt.a"] / 2, y - cap, x + rules["Cnt.a"] / 2, y + cap, net)
 
     def _poly(self, gate):
         """The boxes of one gate's poly: line, pad and the joint between."""
-        r = self.t.rules
-        half = self.t.pad / 2
+        rules = self.template.rules
+        half = self.template.pad_size / 2
         low, high = self._span(gate.w)
         boxes = []
         if self.kind == "n":
-            boxes.append((gate.x - gate.l / 2, low - r["Gat.c"], gate.x + gate.l / 2, gate.pad_y))
+            boxes.append((gate.x - gate.l / 2, low - rules["Gat.c"], gate.x + gate.l / 2, gate.pad_y))
         else:
-            boxes.append((gate.x - gate.l / 2, gate.pad_y, gate.x + gate.l / 2, high + r["Gat.c"]))
+            boxes.append((gate.x - gate.l / 2, gate.pad_y, gate.x + gate.l / 2, high + rules["Gat.c"]))
         boxes.append((gate.pad_x - half, gate.pad_y - half, gate.pad_x + half, gate.pad_y + half))
         if abs(gate.pad) > half:
             side = 1 if gate.pad > 0 else -1
@@ -435,21 +479,21 @@ class Strip:
         """The contacts of a node, with Metal1 over them."""
         if not node.contacts:
             return
-        r = self.t.rules
-        size = r["Cnt.a"]
+        rules = self.template.rules
+        size = rules["Cnt.a"]
         node.cuts, _ = self._cut_span(node)
         for y in node.cuts:
             canvas.contact(node.x, y)
-        cap = r["M1.c1"] + size / 2
+        cap = rules["M1.c1"] + size / 2
         node.metal = (node.cuts[0] - cap, node.cuts[-1] + cap)
         canvas.box("Metal1", node.x - size / 2, node.metal[0], node.x + size / 2, node.metal[1], node.net)
 
     def _check_poly(self):
         """Poly of different gates, bars apart, against Gat.b."""
-        r = self.t.rules
-        shapes = [(g, self._poly(g)) for g in self.gates]
+        rules = self.template.rules
+        shapes = [(gate, self._poly(gate)) for gate in self.gates]
         for name in self.bars:
-            members = [g for g in self.gates if g.bar == name]
+            members = [gate for gate in self.gates if gate.bar == name]
             shapes.append((members[0], [self._bar_box(name)]))
         for i, (a, boxes_a) in enumerate(shapes):
             for b, boxes_b in shapes[i + 1:]:
@@ -459,15 +503,37 @@ class Strip:
                     for box_b in boxes_b:
                         dx = max(box_b[0] - box_a[2], box_a[0] - box_b[2], 0)
                         dy = max(box_b[1] - box_a[3], box_a[1] - box_b[3], 0)
-                        if (dx * dx + dy * dy) ** 0.5 < r["Gat.b"] - 1e-9:
+                        if (dx * dx + dy * dy) ** 0.5 < rules["Gat.b"] - 1e-9:
                             raise RuleError(f"poly of gates {a.net} at {a.x} and {b.net} at {b.x} "
                                             f"is closer than Gat.b")
 
+    # lookups for the cell scripts
     def node(self, net):
-        found = [n for n in self.nodes if n.net == net]
+        found = [node for node in self.nodes if node.net == net]
         if len(found) != 1:
             raise RuleError(f"strip has {len(found)} nodes named {net}")
         return found[0]
+
+    def gate(self, name):
+        """The gate of the named schematic device."""
+        found = [gate for gate in self.gates if gate.name == name]
+        if len(found) != 1:
+            raise RuleError(f"strip has {len(found)} gates of device {name!r}")
+        return found[0]
+
+    def between(self, left, right):
+        """The node between the gates of two named devices, for a net with several nodes."""
+        position = {id(item): k for k, item in enumerate(self.items)}
+        first, second = position[id(self.gate(left))], position[id(self.gate(right))]
+        if second != first + 2:
+            raise RuleError(f"devices {left} and {right} are not neighbours in the strip")
+        return self.items[first + 1]
+
+    def place_pad(self, name, x):
+        """Moves the pad of a named device's gate to x, before the strip is drawn."""
+        gate = self.gate(name)
+        gate.pad = snap(x - gate.x)
+        gate.pad_x = snap(x)
 
 
 def rail_drop(canvas, template, node, kind):
@@ -510,7 +576,9 @@ def island_pitch(rules, xs, width):
         raise RuleError(f"inner ring contacts at {points[1:-1]} leave more than {pitch} um between contacts")
 
 
-def vertical(canvas, net, x, y1, y2, width=0.16):
+def vertical(canvas, net, x, y1, y2, width=None):
+    """A Metal1 wire along a column, M1.a wide unless given, and never shorter than its width."""
+    width = canvas.rules["M1.a"] if width is None else width
     low, high = min(y1, y2), max(y1, y2)
     if high - low < width:
         middle = (low + high) / 2
@@ -518,7 +586,9 @@ def vertical(canvas, net, x, y1, y2, width=0.16):
     canvas.box("Metal1", snap(x - width / 2), low, snap(x + width / 2), high, net)
 
 
-def horizontal(canvas, net, y, x1, x2, width=0.16):
+def horizontal(canvas, net, y, x1, x2, width=None):
+    """A Metal1 wire along a row, M1.a wide unless given, with half-width square ends."""
+    width = canvas.rules["M1.a"] if width is None else width
     canvas.box("Metal1", min(x1, x2) - width / 2, snap(y - width / 2), max(x1, x2) + width / 2,
                snap(y + width / 2), net)
 
@@ -529,19 +599,19 @@ def crossunder(canvas, template, net, x1, x2, flat=(False, False)):
     Each end's Metal1 runs along a column, or lies flat where a channel
     wire passes close above it.
     """
-    r = template.rules
+    rules = template.rules
     y = template.cross
-    half = template.pad / 2
-    canvas.box("GatPoly", min(x1, x2) - half, y - r["Gat.a"] / 2 - 0.015, max(x1, x2) + half,
-               y + r["Gat.a"] / 2 + 0.015)
-    cap = r["M1.c1"] + r["Cnt.a"] / 2
+    half = template.pad_size / 2
+    canvas.box("GatPoly", min(x1, x2) - half, y - CROSSUNDER_WIDTH / 2, max(x1, x2) + half,
+               y + CROSSUNDER_WIDTH / 2)
+    cap = rules["M1.c1"] + rules["Cnt.a"] / 2
     for x, lying in zip((x1, x2), flat):
         canvas.box("GatPoly", x - half, y - half, x + half, y + half)
         canvas.contact(x, y)
         if lying:
-            canvas.box("Metal1", x - cap, y - r["Cnt.a"] / 2, x + cap, y + r["Cnt.a"] / 2, net)
+            canvas.box("Metal1", x - cap, y - rules["Cnt.a"] / 2, x + cap, y + rules["Cnt.a"] / 2, net)
         else:
-            canvas.box("Metal1", x - r["Cnt.a"] / 2, y - cap, x + r["Cnt.a"] / 2, y + cap, net)
+            canvas.box("Metal1", x - rules["Cnt.a"] / 2, y - cap, x + rules["Cnt.a"] / 2, y + cap, net)
 
 
 def new_cell(rules, name):

@@ -17,8 +17,10 @@ LEVELS = ("0", "1", "x")
 
 
 def gate_name(cell):
+    # a weight of 1 is the default, written or not
+    own = {pin: weight for pin, weight in cell.weights.items() if weight != 1}
     for name, (threshold, inputs, weights) in GATES.items():
-        if (threshold, inputs, weights) == (cell.threshold, cell.inputs, cell.weights):
+        if (threshold, inputs, weights) == (cell.threshold, cell.inputs, own):
             return name
     raise ValueError(f"{cell.name}: no gate in GATES has its threshold function")
 

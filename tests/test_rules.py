@@ -1,5 +1,8 @@
+import ast
 import os
+import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -63,6 +66,20 @@ def test_missing_template_value(table_text, own_reference):
         rules.parse(text, own_reference)
 
 
+@pytest.mark.parametrize("name", rules.KIT_RULES)
+def test_missing_kit_rule(table_text, own_reference, name):
+    lines = [line for line in table_text.splitlines(keepends=True) if not line.startswith(f'"{name}" = ')]
+    assert len(lines) == len(table_text.splitlines()) - 1
+    with pytest.raises(RuleError, match=rf"^rule table has no kit rule '{name}'$"):
+        rules.parse("".join(lines), own_reference)
+
+
+def test_missing_grid(table_text, own_reference):
+    text = edit(table_text, "[grid]\nmanufacturing = 0.005\n", "[grid]\n")
+    with pytest.raises(RuleError, match=r"^rule table has no grid.manufacturing$"):
+        rules.parse(text, own_reference)
+
+
 def test_missing_hardening_rule(table_text, own_reference):
     text = edit(table_text, '"ring.gap" = 0.40\n', "")
     with pytest.raises(RuleError, match="no hardening rule 'ring.gap'"):
@@ -93,6 +110,13 @@ def test_garbled_value(table_text, own_reference, old, new, message):
 def test_garbled_shape(table_text, own_reference, old, new, message):
     with pytest.raises(RuleError, match=message):
         rules.parse(edit(table_text, old, new), own_reference)
+
+
+@pytest.mark.parametrize("value", ["No value", float("nan"), None])
+def test_document_without_value(table_text, own_reference, value):
+    reference = dict(own_reference, **{"Act.a": value})
+    with pytest.raises(RuleError, match="kit rule Act.a has no value in the layout rules document"):
+        rules.parse(table_text, reference)
 
 
 def test_not_toml(own_reference):
@@ -211,7 +235,7 @@ def test_missing_kit(tmp_path):
         rules.load(pdk_root=tmp_path / "nokit")
 
 
-@pytest.mark.parametrize("text", ["{ not json", '{"rules": {}}', ""])
+@pytest.mark.parametrize("text", ["{ not json", '{"rules": {}}', "", "[]", '{"drc_rules": []}'])
 def test_garbled_kit_values(fake_kit, text):
     (fake_kit / rules.KIT / rules.KIT_VALUES).write_text(text)
     with pytest.raises(RuleError, match="can't read the kit's rule values"):
@@ -225,6 +249,13 @@ def test_missing_kit_rule_table(fake_kit, name):
         rules.load(pdk_root=fake_kit)
 
 
+def test_kit_rule_table_not_utf8(fake_kit):
+    path = fake_kit / rules.KIT / rules.KIT_TABLES[1]
+    path.write_bytes(path.read_bytes() + b"| LU.d1 | extension \xb5m | 6.0 |\n")
+    with pytest.raises(RuleError, match=re.escape(f"the kit's rule table {path} is not UTF-8 text")):
+        rules.load(pdk_root=fake_kit)
+
+
 def test_garbled_kit_rule_table(fake_kit):
     (fake_kit / rules.KIT / rules.KIT_TABLES[1]).write_text("LU.d1 six\n| LU.d1 | extension | six |\n")
     with pytest.raises(RuleError, match="holds no rule with a value"):
@@ -234,3 +265,33 @@ def test_garbled_kit_rule_table(fake_kit):
 def test_missing_table(tmp_path):
     with pytest.raises(RuleError, match="can't read the rule table"):
         rules.load(tmp_path / "sg13g2.toml", pdk_root=tmp_path / "nokit")
+
+
+def test_table_not_utf8(tmp_path, table_text):
+    path = tmp_path / "sg13g2.toml"
+    path.write_bytes(edit(table_text, "Lengths in um.", "Lengths in \xb5m.").encode("latin-1"))
+    with pytest.raises(RuleError, match=re.escape(f"the rule table {path} is not UTF-8 text")):
+        rules.load(path, pdk_root=tmp_path / "nokit")
+
+
+# the kit rules that the generator reads
+
+def kit_names_read(source, names):
+    """Every string constant of a module that is one of the given rule names."""
+    return {node.value for node in ast.walk(ast.parse(source))
+            if isinstance(node, ast.Constant) and isinstance(node.value, str) and node.value in names}
+
+
+def test_kit_rule_scan_finds_a_read():
+    assert kit_names_read('width = r["M1.d"] + rules["NW.c"]\nname = "M1"\n', {"M1.d", "NW.c", "M1.e"}) == {"M1.d", "NW.c"}
+
+
+def test_required_kit_rules_match_the_code(table_text, document):
+    names = set(tomllib.loads(table_text)["kit"]) | set(document)
+    read = set()
+    for path in sorted((rules.ROOT / "flightcells").rglob("*.py")):
+        if path.name != "rules.py":
+            read |= kit_names_read(path.read_text(), names)
+    assert read, "no kit rule name found in the generator"
+    assert sorted(read - set(rules.KIT_RULES)) == [], "read by the generator but not required of the table"
+    assert sorted(set(rules.KIT_RULES) - read) == [], "required of the table but read nowhere"

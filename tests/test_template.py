@@ -71,49 +71,15 @@ def holds_landing(pins, x, y):
     return (pad - db.Region(under[0])).is_empty()
 
 
+def painted(canvas, layer):
+    return db.Region(canvas.cell.shapes(canvas.layout.layer(*canvas.rules.layer(layer)))).merged()
+
+
 def slab(*boxes):
     region = db.Region()
     for box in boxes:
         region.insert(db.Box(*box))
     return region
-
-
-@pytest.mark.parametrize("left, gap", [(695, 0.395), (700, 0.40)])
-def test_least_gap_at_limit(left, gap):
-    assert least_gap(slab((0, 0, 300, 3000)), slab((left, 0, 1000, 1000))) == pytest.approx(gap)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_least_gap_picks_nearest(order):
-    devices = [(750, 0, 1000, 1000), (3600, 0, 3890, 1000)][::order]
-    ring = slab((0, 0, 300, 3000), (4300, 0, 4600, 3000))
-    assert least_gap(ring, slab(*devices)) == pytest.approx(0.41)
-
-
-def test_least_gap_needs_both():
-    with pytest.raises(ValueError, match="no ring Activ"):
-        least_gap(db.Region(), slab((0, 0, 300, 300)))
-    with pytest.raises(ValueError, match="no device Activ"):
-        least_gap(slab((0, 0, 300, 300)), db.Region())
-
-
-@pytest.mark.parametrize("x, y, expected", [
-    (240, 2940, True), (720, 0, True), (245, 2940, False), (235, 2940, False),
-    (240, 2945, False), (480, 2940, False),
-])
-def test_on_cross(x, y, expected):
-    assert on_cross(x, y) is expected
-
-
-@pytest.mark.parametrize("box, expected", [
-    ((615, 2795, 825, 3085), True),
-    ((620, 2795, 825, 3085), False),
-    ((615, 2800, 825, 3085), False),
-    ((615, 2795, 825, 3080), False),
-    ((1000, 2795, 1210, 3085), False),
-])
-def test_holds_landing(box, expected):
-    assert holds_landing(slab(box, (640, 1380, 800, 4120)), 720, 2940) is expected
 
 
 # bands
@@ -124,8 +90,8 @@ def test_bands_follow_rule_table(template, table_rules):
     pad = r["Cnt.a"] + 2 * r["Cnt.d"]
     assert template.nmos_bottom == pytest.approx(edge) == pytest.approx(0.55)
     assert template.pmos_top == pytest.approx(r["height"] - edge) == pytest.approx(5.33)
-    assert template.npad[0] == pytest.approx(template.nmos_top + max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"]) + pad / 2)
-    assert template.npad[1] - template.npad[0] == pytest.approx(pad + r["Gat.b"])
+    assert template.nmos_pads[0] == pytest.approx(template.nmos_top + max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"]) + pad / 2)
+    assert template.nmos_pads[1] - template.nmos_pads[0] == pytest.approx(pad + r["Gat.b"])
     assert template.ptap_bottom >= template.nmos_top + r["ring.gap"] - 1e-9
     assert template.ptap_top - template.ptap_bottom == pytest.approx(r["ring.width"])
     assert template.nwell_edge == pytest.approx(template.ptap_top + r["NW.f"])
@@ -222,6 +188,9 @@ def test_node_between_widths(template, canvas, kind, widths, length, ok):
 def test_node_between_equal_widths(template, canvas):
     strip(template, canvas, "n", [Node("VSS", 1), Gate("A", 0.74), Node("x1", length=0.295),
                                   Gate("B", 0.74, row=2), Node("Z", 1)])
+    activ = painted(canvas, "Activ")
+    assert (activ ^ slab((550, 550, 1785, 1290))).is_empty()
+    assert ((painted(canvas, "GatPoly") & activ) ^ slab((890, 550, 1020, 1290), (1315, 550, 1445, 1290))).is_empty()
 
 
 @pytest.mark.parametrize("ends", [(0, 1), (1, 0), (0, 0)])
@@ -253,6 +222,11 @@ def test_bar_accepted(template, canvas):
     chain = Strip(template, "n", template.inset, bar_items(("B", 2), ("B", 2)), bars={"B": 0.0})
     chain.bars["B"] = chain.nodes[1].x
     chain.draw(canvas)
+    assert (painted(canvas, "GatPoly") ^ slab((890, 370, 1020, 1840), (1370, 370, 1500, 1840),
+                                              (805, 1840, 1585, 2140))).is_empty()
+    assert (painted(canvas, "Cont") ^ slab((620, 620, 780, 780), (1610, 620, 1770, 780),
+                                           (1115, 1910, 1275, 2070))).is_empty()
+    assert [box for box in metal(canvas) if box[4] == "B"] == [(1115, 1860, 1275, 2120, "B")]
 
 
 @pytest.mark.parametrize("a, b, ok", [

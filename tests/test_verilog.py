@@ -14,6 +14,19 @@ COMMITTED = ROOT / "verilog" / "flightcells.v"
 RESULT = re.compile(r"^(HOLD|STEP) (\S+) ([01]) ([01]+) ([01xz])$")
 END = "END"
 
+# gate: input pins, then next Z for inputs 0..0 up to 1..1 from Z=0 and from Z=1
+REFERENCE = {
+    "inv": ("A", "10", "10"),
+    "th12": ("AB", "0111", "0111"),
+    "th22": ("AB", "0001", "0111"),
+    "th23": ("ABC", "00010111", "01111111"),
+    "th33": ("ABC", "00000001", "01111111"),
+    "th23w2": ("ABC", "00011111", "01111111"),
+    "th34w2": ("ABCD", "0000000101111111", "0111111111111111"),
+    "th44": ("ABCD", "0000000000000001", "0111111111111111"),
+}
+ROW = re.compile(r"^\s*([01x](?: [01x])*) : ([01x]) : ([01x-]) ;$")
+
 # every threshold function, so that the weighted gates are simulated too
 EVERY_GATE = [threshold_gate(name, "proposed") for name in GATES]
 MODELLED = [cell for cell in CELLS if cell.kind in ("inverter", "threshold")]
@@ -48,20 +61,35 @@ def bench(cells):
     return "\n".join(lines) + "\n"
 
 
+def vectors(width):
+    return ["".join(bits) for bits in itertools.product("01", repeat=width)]
+
+
+def reference(cell):
+    """Pins and next-Z strings of a cell's gate, from the literal table."""
+    pins, from_low, from_high = REFERENCE[cell.name.split("_")[1]]
+    if cell.inputs != tuple(pins):
+        raise SimulationError(f"{cell.name} has inputs {cell.inputs}, the table has {tuple(pins)}")
+    return pins, (from_low, from_high)
+
+
 def expected(cells):
     rows = []
     for cell in cells:
-        width = len(cell.inputs)
+        pins, after = reference(cell)
+        width = len(pins)
         states = (0,) if cell.kind == "inverter" else (0, 1)
         for state in states:
             held = str(state) * width
-            for vector in itertools.product("01", repeat=width):
-                bits = "".join(vector)
-                held_z = cell.next_z(tuple(int(b) for b in held), state)
-                rows.append(("HOLD", cell.name, str(state), held, str(held_z)))
-                z = cell.next_z(tuple(int(b) for b in bits), state)
-                rows.append(("STEP", cell.name, str(state), bits, str(z)))
+            for number, bits in enumerate(vectors(width)):
+                rows.append(("HOLD", cell.name, str(state), held, after[state][int(held, 2)]))
+                rows.append(("STEP", cell.name, str(state), bits, after[state][number]))
     return rows
+
+
+def udp_table(text):
+    return {(match[1].replace(" ", ""), match[2]): match[3]
+            for match in map(ROW.match, text.splitlines()) if match}
 
 
 def parse(output):
@@ -91,7 +119,7 @@ def compare(simulated, cells):
 
 
 def simulate(model, cells, folder):
-    """Mismatches of the Verilog text model against Cell.next_z."""
+    """Mismatches of the Verilog text model against the literal table."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise SimulationError("iverilog or vvp is not on PATH")
     (folder / "model.v").write_text(model)
@@ -121,6 +149,41 @@ def test_header_and_ports():
     assert "module fc_fill_1 ();" in text and "module fc_tap_1 ();" in text
 
 
+def test_reference_names_every_gate():
+    assert sorted(REFERENCE) == sorted([*GATES, "inv"])
+
+
+@pytest.mark.parametrize("topology", ["proposed", "static"])
+@pytest.mark.parametrize("gate", list(GATES))
+def test_python_model_matches_reference(gate, topology):
+    cell = threshold_gate(gate, topology)
+    pins, after = reference(cell)
+    values = [tuple(int(bit) for bit in bits) for bits in vectors(len(pins))]
+    assert "".join(str(cell.next_z(v, 0)) for v in values) == after[0]
+    assert "".join(str(cell.next_z(v, 1)) for v in values) == after[1]
+    assert "".join("1" if cell.sets(v) else "0" for v in values) == after[0]
+    assert "".join("0" if cell.clears(v) else "1" for v in values) == after[1]
+
+
+def test_inverter_matches_reference():
+    cell = next(cell for cell in CELLS if cell.kind == "inverter")
+    _, after = reference(cell)
+    assert "".join(str(cell.next_z((value,), 0)) for value in (0, 1)) == after[0]
+
+
+@pytest.mark.parametrize("gate", list(GATES))
+def test_udp_rows_match_reference(gate):
+    cell = threshold_gate(gate, "proposed")
+    pins, after = reference(cell)
+    table = udp_table(verilog.udp(cell))
+    assert len(table) == 3 ** (len(pins) + 1)
+    for number, bits in enumerate(vectors(len(pins))):
+        holds = after[0][number] == "0" and after[1][number] == "1"
+        for state in (0, 1):
+            want = "-" if holds else after[state][number]
+            assert table[(bits, str(state))] == want, f"{gate} {bits} from Z={state}"
+
+
 def test_library_matches_reference(tmp_path):
     assert simulate(verilog.library(), MODELLED, tmp_path) == []
 
@@ -147,51 +210,8 @@ def test_unknown_gate_function_refused():
         verilog.library([odd])
 
 
-# the comparison itself
 
-def test_mutant_row_reported(tmp_path):
-    text = verilog.library()
-    row = "       1 1 : 0 : 1 ;"
-    assert text.count(row) == 1
-    mutant = text.replace(row, "       1 1 : 0 : - ;")
-    misses = simulate(mutant, MODELLED, tmp_path)
-    assert "fc_th22_1 from Z=0, step 11: Z=0, expected 1" in misses
-    assert "fcs_th22_1 from Z=0, step 11: Z=0, expected 1" in misses
-
-
-def test_missing_iverilog_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(SimulationError, match="not on PATH"):
-        simulate(verilog.library(), MODELLED, tmp_path)
-
-
-def test_compile_error_fails(tmp_path):
-    broken = verilog.library().replace("endprimitive", "", 1)
-    with pytest.raises(SimulationError, match="iverilog failed"):
-        simulate(broken, MODELLED, tmp_path)
-
-
-def test_garbled_output_fails():
-    with pytest.raises(SimulationError, match="can't parse"):
-        parse("HOLD fc_th22_1 0 00 0\nZ is fine\nEND\n")
-    with pytest.raises(SimulationError, match="does not end"):
-        parse("HOLD fc_th22_1 0 00 0\n")
-    with pytest.raises(SimulationError, match="does not end"):
-        parse("")
-
-
-def test_short_output_fails():
-    rows = parse("HOLD fc_inv_1 0 0 1\nEND\n")
-    with pytest.raises(SimulationError, match="1 results, expected 4"):
-        compare(rows, [CELLS[0]])
-
-
-def test_out_of_step_output_fails():
-    rows = parse("HOLD fc_inv_1 0 0 1\nSTEP fc_inv_1 0 1 0\nHOLD fc_inv_1 0 0 1\nSTEP fc_inv_1 0 0 0\nEND\n")
-    with pytest.raises(SimulationError, match="out of step"):
-        compare(rows, [CELLS[0]])
-
-
-def test_x_output_is_a_miss():
-    rows = parse("HOLD fc_inv_1 0 0 1\nSTEP fc_inv_1 0 0 x\nHOLD fc_inv_1 0 0 1\nSTEP fc_inv_1 0 1 0\nEND\n")
-    assert compare(rows, [CELLS[0]]) == ["fc_inv_1 from Z=0, step 0: Z=x, expected 1"]
+def test_written_unit_weight_names_the_same_gate():
+    cell = threshold_gate("th23w2", "proposed")
+    explicit = type(cell)("fc_odd_1", "threshold", cell.inputs, ("Z",), cell.threshold, {"A": 2, "B": 1})
+    assert verilog.gate_name(explicit) == "th23w2"

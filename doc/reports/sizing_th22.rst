@@ -10,7 +10,11 @@ are fixed at the kit's drive-1 sizes, and everything else was swept.
 The figures come from one run of ``python3 sizing/th22.py`` on 2026-12-19
 (ngspice 45, one thread a run, four runs at a time, about 20 minutes on 8
 cores). The script prints its tables and writes them to
-``build/sizing/th22_results.txt``.
+``build/sizing/th22_results.txt``. Since then the script builds its netlists
+from the schematics in ``cdl/`` and overrides only the swept devices. Its run
+with ``--skip-sweeps`` of the same day gave every figure of the chosen sizes
+below again, unchanged, so the device names here are those of the
+schematics.
 
 Circuits
 --------
@@ -26,20 +30,20 @@ storage nodes are N1 and X. The gate has 14 devices, each a single finger.
 ========  ===============  ====  ====  ====  ======  ======
 Device    Part             D     G     S     W (um)  L (um)
 ========  ===============  ====  ====  ====  ======  ======
-SA        set              N1    A     s1    0.74    0.13
-SB        set              s1    B     VSS   0.74    0.13
-RPA       reset pull-up    r     A     VDD   1.12    0.13
-RPB       reset pull-up    N2    B     r     1.12    0.13
-RNA       reset pull-down  N2    A     VSS   0.30    0.13
-RNB       reset pull-down  N2    B     VSS   0.30    0.13
-LN1       loop NOR         X     N1    VSS   0.30    0.13
-LN2       loop NOR         X     N2    VSS   0.30    0.13
-LP1       loop NOR         w     N1    VDD   0.74    0.13
-LP2       loop NOR         X     N2    w     0.74    0.13
-FP        feedback         N1    X     VDD   0.42    0.13
-FN        feedback         N1    X     VSS   0.30    0.13
-ON        output           Z     N1    VSS   0.74    0.13
-OP        output           Z     N1    VDD   1.12    0.13
+MNSA      set              N1    A     X1    0.74    0.13
+MNSB      set              X1    B     VSS   0.74    0.13
+MPRA      reset pull-up    Y0    A     VDD   1.12    0.13
+MPRB      reset pull-up    N2    B     Y0    1.12    0.13
+MNRA      reset pull-down  N2    A     VSS   0.30    0.13
+MNRB      reset pull-down  N2    B     VSS   0.30    0.13
+MNL1      loop NOR         X     N1    VSS   0.30    0.13
+MNL2      loop NOR         X     N2    VSS   0.30    0.13
+MPL1      loop NOR         W     N1    VDD   0.74    0.13
+MPL2      loop NOR         X     N2    W     0.74    0.13
+MPF       feedback         N1    X     VDD   0.42    0.13
+MNF       feedback         N1    X     VSS   0.30    0.13
+MNO       output           Z     N1    VSS   0.74    0.13
+MPO       output           Z     N1    VDD   1.12    0.13
 ========  ===============  ====  ====  ====  ======  ======
 
 The static gate keeps N with its set and reset stacks and with two hold
@@ -51,24 +55,25 @@ that is built. The storage nodes are N and Z. Its sizes are unchanged.
 ========  ===============  ====  ====  ====  ======  ======
 Device    Part             D     G     S     W (um)  L (um)
 ========  ===============  ====  ====  ====  ======  ======
-SA        set              N     A     s1    0.74    0.13
-SB        set              s1    B     VSS   0.74    0.13
-RA        reset            N     A     r     1.12    0.13
-RB        reset            r     B     VDD   1.12    0.13
-HNA       hold1            N     A     h1a   0.30    0.13
-HNZA      hold1            h1a   Z     VSS   0.30    0.13
-HNB       hold1            N     B     h1b   0.30    0.13
-HNZB      hold1            h1b   Z     VSS   0.30    0.13
-HPA       hold0            N     A     h0a   0.42    0.13
-HPZA      hold0            h0a   Z     VDD   0.42    0.13
-HPB       hold0            N     B     h0b   0.42    0.13
-HPZB      hold0            h0b   Z     VDD   0.42    0.13
-ON        output           Z     N     VSS   0.74    0.13
-OP        output           Z     N     VDD   1.12    0.13
+MNSA      set              N     A     X1    0.74    0.13
+MNSB      set              X1    B     VSS   0.74    0.13
+MPRA      reset            N     A     Y0    1.12    0.13
+MPRB      reset            Y0    B     VDD   1.12    0.13
+MNHA      hold1            N     A     H1A   0.30    0.13
+MNHZA     hold1            H1A   Z     VSS   0.30    0.13
+MNHB      hold1            N     B     H1B   0.30    0.13
+MNHZB     hold1            H1B   Z     VSS   0.30    0.13
+MPHA      hold0            N     A     H0A   0.42    0.13
+MPHZA     hold0            H0A   Z     VDD   0.42    0.13
+MPHB      hold0            N     B     H0B   0.42    0.13
+MPHZB     hold0            H0B   Z     VDD   0.42    0.13
+MNO       output           Z     N     VSS   0.74    0.13
+MPO       output           Z     N     VDD   1.12    0.13
 ========  ===============  ====  ====  ====  ======  ======
 
-The 12-transistor form shares one Z-gated device in each hold network (HNZ from
-h1 to VSS, HPZ from N to h0, and the reset stack with A at VDD). It was
+The 12-transistor form (``sizing/fcs_th22_12.cdl``) shares one Z-gated device
+in each hold network (MNHZ from H1 to VSS, MPHZ from N to H0, and the reset
+stack with A at VDD). It was
 measured with the same widths so that the cost of the drawn form is on record.
 Both gates use four widths (0.30, 0.42, 0.74 and 1.12 um), and every device is
 at minimum length.
@@ -119,7 +124,7 @@ The feedback PMOS is the only device that lifts N1 after NULL, so it is sized
 for recovery first and then limited by the set fight at sf.
 
 ========  ===========  ========  ===========  ==========  ==========  ===========
-FP (um)   X to N1 ss   Earliest  Earliest     Contention  Contention  Hold N1
+MPF (um)  X to N1 ss   Earliest  Earliest     Contention  Contention  Hold N1
                        ss        fs 125 C     sf -40 C    sf 125 C    high ss
 ========  ===========  ========  ===========  ==========  ==========  ===========
 0.30      127 ps       -175      -133         239/176     229/157     27.0 uA
@@ -134,7 +139,7 @@ and at 0.60 um it needs 656 ps, which leaves little room for the layout. We
 took 0.42 um, the static gate's keeper width, which keeps the fight within a
 third of its limit. A 0.50 um device would recover 10 ps sooner but add a
 fifth width. Every width passes turnaround with at least 100 ps of margin,
-because Z waits for N1 in any case. FN at 0.30, 0.42 and 0.74 um gives 100, 104 and 113 ps of
+because Z waits for N1 in any case. MNF at 0.30, 0.42 and 0.74 um gives 100, 104 and 113 ps of
 recovery at ss and 48.9, 68.8 and 128.4 uA of hold on N1 low at ss. We took
 0.30 um.
 
@@ -258,7 +263,8 @@ fall delay is the longest. That is the cost of ordering Z after the loop.
 Drift time and step_ns
 ----------------------
 
-The cut follows the planted faults. In the proposed gate the feedback
+The cut is a patch from ``sizing/keeper_cut``, applied to a copy of the
+schematic in the run folder, in the form of the planted faults. In the proposed gate the feedback
 inverter's output is disconnected from N1, and in the static gate the gates
 of the Z-gated hold devices are tied to VDD (PMOS) and VSS (NMOS). The node is
 held at its level by a DC source at ss (1.08 V, 125 C). The leakage is that

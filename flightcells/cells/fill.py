@@ -4,11 +4,11 @@ from ..template import new_cell, snap
 
 
 def _fill(rules, name, sites):
-    canvas, t = new_cell(rules, name)
+    canvas, template = new_cell(rules, name)
     solid = sites == 1
-    t.frame(canvas, sites, solid=solid, islands=[snap(t.width(sites) / 2)])
-    canvas.port("VDD", t.track_x(0), t.height)
-    canvas.port("VSS", t.track_x(0), 0)
+    template.frame(canvas, sites, solid=solid, islands=[snap(template.width(sites) / 2)])
+    canvas.port("VDD", template.track_x(0), template.height)
+    canvas.port("VSS", template.track_x(0), 0)
     return canvas
 
 
@@ -26,29 +26,28 @@ def fc_fill_4(rules):
 
 def fc_tap_1(rules):
     """One solid site with a contact column from each rail into its tie."""
-    canvas, t = new_cell(rules, "fc_tap_1")
-    t.frame(canvas, 1, solid=True)
-    r = rules
-    x = t.track_x(0)
-    pitch = r["Cnt.a"] + r["Cnt.b"]
-    cap = r["M1.c1"] + r["Cnt.a"] / 2
-    half = r["Cnt.a"] / 2
+    canvas, template = new_cell(rules, "fc_tap_1")
+    template.frame(canvas, 1, solid=True)
+    x = template.track_x(0)
+    pitch = rules["Cnt.a"] + rules["Cnt.b"]
+    cap = rules["M1.c1"] + rules["Cnt.a"] / 2
+    half = rules["Cnt.a"] / 2
 
     # ptap column up from VSS
-    top = t.ptap_top - r["Cnt.c"] - half
+    top = template.ptap_top - rules["Cnt.c"] - half
     ys = [snap(pitch * k) for k in range(1, 1 + int((top + 1e-9) // pitch))]
     for y in ys:
         canvas.contact(x, y)
     canvas.box("Metal1", x - half, 0, x + half, ys[-1] + cap, "VSS")
 
     # ntap column down from VDD
-    bottom = t.ntap_bottom + r["Cnt.c"] + half
-    ys = [snap(t.height - pitch * k) for k in range(1, 1 + int((t.height - bottom + 1e-9) // pitch))]
+    bottom = template.ntap_bottom + rules["Cnt.c"] + half
+    ys = [snap(template.height - pitch * k) for k in range(1, 1 + int((template.height - bottom + 1e-9) // pitch))]
     for y in ys:
         canvas.contact(x, y)
-    canvas.box("Metal1", x - half, ys[-1] - cap, x + half, t.height, "VDD")
+    canvas.box("Metal1", x - half, ys[-1] - cap, x + half, template.height, "VDD")
 
-    canvas.port("VDD", x, t.height)
+    canvas.port("VDD", x, template.height)
     canvas.port("VSS", x, 0)
     return canvas
 

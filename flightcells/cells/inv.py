@@ -7,29 +7,37 @@ SITES = 4
 
 
 def fc_inv_1(rules):
-    canvas, t = new_cell(rules, "fc_inv_1")
-    t.frame(canvas, SITES, islands=[t.track_x(0)])
-    x0 = t.inset
+    canvas, template = new_cell(rules, "fc_inv_1")
+    template.frame(canvas, SITES, islands=[template.track_x(0)])
+    start = template.inset
 
-    d = cdl.devices("fc_inv_1")
-    nmos = Strip(t, "n", x0, [Node("VSS", 2), gate(d["MN0"], pad=-0.235), Node("Z", 2, side="inner")])
-    pmos = Strip(t, "p", x0, [Node("VDD", 3), gate(d["MP0"], pad=-0.235), Node("Z", 3, side="inner")])
+    devices = cdl.devices("fc_inv_1")
+    nmos = Strip(template, "n", start, [Node("VSS", 2), gate(devices["MN0"]), Node("Z", 2, side="inner")])
+    pmos = Strip(template, "p", start, [Node("VDD", 3), gate(devices["MP0"]), Node("Z", 3, side="inner")])
+
+    # Both A pads move onto the second pin column, where the A strap runs
+    # straight from one to the other.
+    nmos.place_pad("MN0", template.track_x(1))
+    pmos.place_pad("MP0", template.track_x(1))
     nmos.draw(canvas)
     pmos.draw(canvas)
 
     # rails
-    rail_drop(canvas, t, nmos.node("VSS"), "n")
-    rail_drop(canvas, t, pmos.node("VDD"), "p")
+    rail_drop(canvas, template, nmos.node("VSS"), "n")
+    rail_drop(canvas, template, pmos.node("VDD"), "p")
 
     # input strap and output strap
-    a_n, a_p = nmos.gates[0], pmos.gates[0]
-    canvas.wire("Metal1", [(a_n.pad_x, a_n.pad_y), (a_p.pad_x, a_p.pad_y)], 0.16, "A")
-    z_n, z_p = nmos.node("Z"), pmos.node("Z")
-    canvas.wire("Metal1", [(z_n.x, z_n.metal[0] + 0.08), (z_p.x, z_p.metal[1] - 0.08)], 0.16, "Z")
+    # The Z strap ends half a wire inside the drain Metal1, because a wire
+    # reaches half its width past its end points.
+    wire = rules["M1.a"]
+    a_nmos, a_pmos = nmos.gate("MN0"), pmos.gate("MP0")
+    canvas.wire("Metal1", [(a_nmos.pad_x, a_nmos.pad_y), (a_pmos.pad_x, a_pmos.pad_y)], wire, "A")
+    z_nmos, z_pmos = nmos.node("Z"), pmos.node("Z")
+    canvas.wire("Metal1", [(z_nmos.x, z_nmos.metal[0] + wire / 2), (z_pmos.x, z_pmos.metal[1] - wire / 2)], wire, "Z")
 
-    t.pins(canvas, ["A", "Z"], SITES)
-    canvas.port("VDD", t.track_x(0), t.height)
-    canvas.port("VSS", t.track_x(0), 0)
+    template.pins(canvas, ["A", "Z"], SITES)
+    canvas.port("VDD", template.track_x(0), template.height)
+    canvas.port("VSS", template.track_x(0), 0)
     return canvas
 
 

@@ -1,0 +1,9 @@
+* fc_inv_1 twice, and the second would replace the first
+.SUBCKT fc_inv_1 A Z VDD VSS
+MN0 Z A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS
+.SUBCKT fc_inv_1 A Z VDD VSS
+MN0 Z A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+MP0 Z A VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+.ENDS

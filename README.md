@@ -11,11 +11,11 @@ On a fresh machine, from the top of the repository:
     make
     make test
 
-`make` draws every listed cell from the rule table and writes its views (GDS, LEF, Verilog) under `build/`. `make test` runs pytest on the product code and then the sign-off.
+`make` draws every listed cell from the rule table and writes its views (GDS, LEF, Verilog) under `build/`. `make test` extracts the cells, runs pytest on the product code and the ngspice cases, and then the sign-off.
 
 ## Working on the cells
 
-The schematics in `cdl/` hold every device size, and the layout scripts read them. After a change to a cell, `make views` copies the rebuilt LEF and Verilog over the committed views, which the sign-off compares with fresh builds. `python3 sizing/th22.py` reruns the TH22 sizing sweeps, and `python3 -m flightcells.bands build/gds` prints the band table of the drawn template.
+The schematics in `cdl/` hold every device size and pin direction, and the layout scripts, the LEF writer and the sizing sweeps read them. After a change to a cell, `make views` copies the rebuilt LEF and Verilog over the committed views, which the sign-off compares with fresh builds. `.venv/bin/python sizing/th22.py` reruns the TH22 sizing sweeps, and `make bands` prints the band table of the drawn template.
 
 ## Tools
 
@@ -24,8 +24,9 @@ The schematics in `cdl/` hold every device size, and the layout scripts read the
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs checks |
 | Python 3.11 with klayout (pip) | layout scripts, view writers and tests; `make` sets up `.venv` |
 | KLayout, Magic, Netgen | run by `signoff` |
-| ngspice 45 | sizing sweeps, characterisation and the benches |
+| ngspice 45 | sizing sweeps, characterisation, the benches and the ngspice cases |
 | Icarus Verilog | the Verilog model tests |
+| GNU patch | applies the keeper cuts of the drift measurement to copies of the schematics |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of them listed in `signoff/pending` with its reason, and that file also lists every part of the specification that is not built yet.
