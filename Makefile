@@ -1,14 +1,16 @@
-# flightcells: every view of every listed cell, then sign-off
+# flightcells: every view of every listed cell, the sampler block, then sign-off
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 # the venv's python is a link to the machine's interpreter, so a stamp of our own marks the install
 INSTALLED = $(VENV)/installed
 SIGNOFF ?= signoff
 BUILD = build
+TYPICAL_LIB = lib/flightcells_typ_1p20V_25C.lib
+SLOW_LIB = lib/flightcells_slow_1p08V_125C.lib
 
-.PHONY: all gds lef verilog extract views bands test pytest signoff clean
+.PHONY: all gds lef lib verilog datasheets block extract views bands test pytest signoff clean
 
-all: gds lef verilog
+all: gds lef lib verilog datasheets block
 
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
@@ -21,17 +23,44 @@ gds: $(INSTALLED)
 lef: gds
 	$(PYTHON) -m flightcells.lef $(BUILD)/lef $(BUILD)/gds cdl
 
-verilog: $(INSTALLED)
-	mkdir -p $(BUILD)/verilog
-	$(PYTHON) -m flightcells.verilog $(BUILD)/verilog/flightcells.v
-
 extract: gds
 	$(SIGNOFF) extract signoff/flightcells.toml
 
-# copy rebuilt views over the committed ones; sign-off compares the two
-views: lef verilog
+# Liberty of every corner, characterised on the extracted netlists
+lib: extract lef
+	$(PYTHON) -m flightcells.characterise $(BUILD)/characterise
+	$(PYTHON) -m flightcells.liberty $(BUILD)/lib $(BUILD)/characterise $(BUILD)/lef/flightcells.lef
+
+# specify delays from the committed typical Liberty
+verilog: $(INSTALLED) $(TYPICAL_LIB)
+	mkdir -p $(BUILD)/verilog
+	$(PYTHON) -m flightcells.verilog $(BUILD)/verilog/flightcells.v
+
+# one page per cell, from the committed Liberty of both corners
+datasheets: $(INSTALLED) $(TYPICAL_LIB) $(SLOW_LIB)
+	rm -rf $(BUILD)/datasheets
+	$(PYTHON) -m flightcells.datasheet $(BUILD)/datasheets
+
+# the sampler, placed and routed with every row cell; OpenROAD's log is build/block/pnr.log
+block: gds
+	mkdir -p $(BUILD)/block
+	$(PYTHON) block/sampler.py signoff/flightcells.toml $(BUILD)/block/sampler.v
+	BLOCK_OUT=$(BUILD)/block BLOCK_NETLIST=$(BUILD)/block/sampler.v openroad -exit -no_init block/pnr.tcl \
+		> $(BUILD)/block/pnr.log || { tail -20 $(BUILD)/block/pnr.log; exit 1; }
+	$(PYTHON) block/gds.py $(BUILD)/block/sampler.def $(BUILD)/gds $(BUILD)/block/sampler.gds sampler
+
+# copy rebuilt views over the committed ones; sign-off compares the two.
+# The Verilog and the datasheets read lib/, so they are rebuilt after its copy.
+views: lef lib block
 	cp $(BUILD)/lef/flightcells.lef $(BUILD)/lef/fc_site.lef lef/
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/block/sampler.v block/
+	$(MAKE) verilog datasheets
 	cp $(BUILD)/verilog/flightcells.v verilog/
+	rm -rf doc/datasheets
+	mkdir -p doc/datasheets
+	cp $(BUILD)/datasheets/*.rst doc/datasheets/
 
 # band table of the drawn template
 bands: gds

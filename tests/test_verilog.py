@@ -7,10 +7,13 @@ from pathlib import Path
 import pytest
 
 from flightcells import verilog
+from flightcells.liberty_read import Library, LibertyError
 from flightcells.library import CELLS, GATES, threshold_gate
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "verilog" / "flightcells.v"
+LIBERTY = Path(__file__).parent / "cases" / "liberty"
+TYPICAL = LIBERTY / "flightcells_typ_1p20V_25C.lib"
 RESULT = re.compile(r"^(HOLD|STEP) (\S+) ([01]) ([01]+) ([01xz])$")
 END = "END"
 
@@ -118,14 +121,14 @@ def compare(simulated, cells):
     return misses
 
 
-def simulate(model, cells, folder):
+def simulate(model, cells, folder, flags=()):
     """Mismatches of the Verilog text model against the literal table."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise SimulationError("iverilog or vvp is not on PATH")
     (folder / "model.v").write_text(model)
     (folder / "bench.v").write_text(bench(cells))
     compiled = subprocess.run(
-        ["iverilog", "-o", str(folder / "bench.vvp"), str(folder / "model.v"), str(folder / "bench.v")],
+        ["iverilog", *flags, "-o", str(folder / "bench.vvp"), str(folder / "model.v"), str(folder / "bench.v")],
         capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise SimulationError(f"iverilog failed:\n{compiled.stderr}")
@@ -135,18 +138,151 @@ def simulate(model, cells, folder):
     return compare(parse(run.stdout), cells)
 
 
+def typical_case(path=TYPICAL):
+    return verilog.delays(Library(path))
+
+
+def variant(tmp_path, old, new):
+    """The typical case with the first old replaced by new."""
+    text = TYPICAL.read_text()
+    assert old in text, f"{old!r} is not in the case"
+    path = tmp_path / "variant.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def specify_block(text, name):
+    module = text[text.index(f"module {name} "):]
+    module = module[:module.index("endmodule")]
+    if "specify" not in module:
+        return None
+    return [line.strip() for line in module[module.index("    specify"):].splitlines()[1:]]
+
+
 def test_committed_file_is_current():
-    assert COMMITTED.read_text() == verilog.library(), "verilog/flightcells.v is stale, run make verilog"
+    written = verilog.library(delays=verilog.delays(Library(verilog.typical_liberty())))
+    assert COMMITTED.read_text() == written, "verilog/flightcells.v is stale, run make verilog"
+
+
+def test_committed_file_has_every_arc():
+    text = COMMITTED.read_text()
+    for cell in MODELLED:
+        lines = specify_block(text, cell.name)
+        assert lines is not None, f"{cell.name} has no specify block"
+        assert [line.split(")")[0] for line in lines[:-1]] == [f"({pin} => Z" for pin in cell.inputs]
+        assert lines[-1] == "endspecify"
 
 
 def test_header_and_ports():
-    text = verilog.library()
+    text = verilog.library(delays=typical_case())
     assert text.splitlines()[0] == verilog.HEADER
     assert text.splitlines()[1] == "`timescale 1ns/1ps"
-    assert "initial" not in text and "specify" not in text
+    assert "initial" not in text
     assert text.count("primitive fc_th22_udp") == 1
     assert "module fc_th22_1 (A, B, Z);" in text
     assert "module fc_fill_1 ();" in text and "module fc_tap_1 ();" in text
+    assert text.count("    specify\n") == 3 and text.count("    endspecify\n") == 3
+    assert specify_block(text, "fc_inv_1") == ["(A => Z) = (0.0412, 0.0297);", "endspecify"]
+    assert specify_block(text, "fc_th22_1") == ["(A => Z) = (0.1123, 0.0954);",
+                                                "(B => Z) = (0.1187, 0.1011);", "endspecify"]
+    assert specify_block(text, "fcs_th22_1") == ["(A => Z) = (0.0846, 0.0771);",
+                                                 "(B => Z) = (0.0869, 0.0798);", "endspecify"]
+    for name in ("fc_tap_1", "fc_fill_1", "fc_fill_2", "fc_fill_4"):
+        assert specify_block(text, name) is None
+
+
+def test_library_without_delays_has_no_specify():
+    assert "specify" not in verilog.library()
+
+
+# specify delays from the typical Liberty
+
+def test_rise_from_cell_rise_and_fall_from_cell_fall():
+    # the case's transitions differ from its delays, and rise from fall
+    assert typical_case()["fc_inv_1"] == [("A", "Z", pytest.approx(0.0412), pytest.approx(0.0297))]
+
+
+def test_rise_and_fall_follow_their_tables_when_swapped(tmp_path):
+    # fall above rise: the inverter's tables trade names
+    text = TYPICAL.read_text()
+    start, end = text.index("cell (fc_inv_1)"), text.index("cell (fc_th22_1)")
+    inverter = text[start:end].replace("cell_rise", "swap").replace("cell_fall", "cell_rise").replace("swap", "cell_fall")
+    path = tmp_path / "swapped.lib"
+    path.write_text(text[:start] + inverter + text[end:])
+    assert typical_case(path)["fc_inv_1"] == [("A", "Z", pytest.approx(0.0297), pytest.approx(0.0412))]
+
+
+def test_each_related_pin_has_its_own_delays():
+    found = typical_case()
+    assert found["fc_th22_1"] == [("A", "Z", pytest.approx(0.1123), pytest.approx(0.0954)),
+                                  ("B", "Z", pytest.approx(0.1187), pytest.approx(0.1011))]
+    assert found["fcs_th22_1"] == [("A", "Z", pytest.approx(0.0846), pytest.approx(0.0771)),
+                                   ("B", "Z", pytest.approx(0.0869), pytest.approx(0.0798))]
+
+
+def test_delays_between_grid_points():
+    inverter = next(cell for cell in CELLS if cell.name == "fc_inv_1")
+    arcs = verilog.delays(Library(LIBERTY / "between.lib"), [inverter])
+    assert arcs["fc_inv_1"] == [("A", "Z", pytest.approx(0.073279), pytest.approx(0.051029))]
+    assert specify_block(verilog.library([inverter], arcs), "fc_inv_1")[0] == "(A => Z) = (0.0733, 0.0510);"
+
+
+def test_stated_point_outside_the_table_fails(tmp_path):
+    # every table's load index moves above the stated load
+    path = tmp_path / "above.lib"
+    path.write_text(TYPICAL.read_text().replace('index_2 ("0.001, 0.0234, 0.0648");', 'index_2 ("0.03, 0.05, 0.0648");'))
+    with pytest.raises(LibertyError, match="load 0.0234 pF is outside the table's grid 0.03 to 0.0648"):
+        typical_case(path)
+
+
+def test_missing_cell_fails(tmp_path):
+    path = variant(tmp_path, "cell (fc_th22_1)", "cell (fc_th22_2)")
+    with pytest.raises(LibertyError, match="has no cell fc_th22_1"):
+        typical_case(path)
+
+
+def test_missing_arc_fails(tmp_path):
+    path = variant(tmp_path, 'when : "!A";\n        sdf_cond : "!A";\n        cell_fall', 'when : "!A";\n        sdf_cond : "!A";\n        cell_other')
+    with pytest.raises(LibertyError, match="no cell_fall table from B to Z"):
+        typical_case(path)
+
+
+def test_arc_from_a_pin_that_is_no_input_fails(tmp_path):
+    path = variant(tmp_path, 'related_pin : "A";\n        timing_sense : negative_unate;', 'related_pin : "C";\n        timing_sense : negative_unate;')
+    with pytest.raises(LibertyError, match="fc_inv_1 has an arc from C, which is not one of its inputs"):
+        typical_case(path)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = variant(tmp_path, '"0.10030, 0.11230, 0.12430"', '"0.10030, 0.11230"')
+    with pytest.raises(LibertyError, match="values row 2 holds 2 numbers"):
+        typical_case(path)
+
+
+def test_negative_delay_fails(tmp_path):
+    path = variant(tmp_path, '"0.02920, 0.04120, 0.05320"', '"0.02920, -0.04120, 0.05320"')
+    with pytest.raises(LibertyError, match="cell_rise from A to Z is -0.0412 ns at the stated point"):
+        typical_case(path)
+
+
+def test_delays_missing_for_a_cell_fail():
+    found = typical_case()
+    del found["fcs_th22_1"]
+    with pytest.raises(ValueError, match="fcs_th22_1: no specify delays given"):
+        verilog.library(delays=found)
+
+
+def test_generator_without_liberty_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "typical_liberty", lambda: tmp_path / "none.lib")
+    with pytest.raises(SystemExit, match="no Verilog written: can't read the Liberty file"):
+        verilog.main([str(tmp_path / "out.v")])
+    assert not (tmp_path / "out.v").exists()
+
+
+def test_generator_writes_the_delays(tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "typical_liberty", lambda: TYPICAL)
+    verilog.main([str(tmp_path / "out.v")])
+    assert (tmp_path / "out.v").read_text() == verilog.library(delays=typical_case())
 
 
 def test_reference_names_every_gate():
@@ -186,6 +322,12 @@ def test_udp_rows_match_reference(gate):
 
 def test_library_matches_reference(tmp_path):
     assert simulate(verilog.library(), MODELLED, tmp_path) == []
+
+
+def test_library_with_delays_matches_reference(tmp_path):
+    # delays of a tenth of a step, with the specify paths in force
+    model = verilog.library(delays=typical_case())
+    assert simulate(model, MODELLED, tmp_path, flags=("-gspecify",)) == []
 
 
 def test_every_gate_function_matches_reference(tmp_path):

@@ -44,6 +44,10 @@ module fc_inv_1 (A, Z);
     output Z;
 
     not (Z, A);
+
+    specify
+        (A => Z) = (0.1507, 0.1393);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -53,6 +57,11 @@ module fc_th22_1 (A, B, Z);
     output Z;
 
     fc_th22_udp gate (Z, A, B);
+
+    specify
+        (A => Z) = (0.2706, 0.3362);
+        (B => Z) = (0.2643, 0.3340);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -62,6 +71,11 @@ module fcs_th22_1 (A, B, Z);
     output Z;
 
     fc_th22_udp gate (Z, A, B);
+
+    specify
+        (A => Z) = (0.2192, 0.2295);
+        (B => Z) = (0.2127, 0.2213);
+    endspecify
 endmodule
 `endcelldefine
 

@@ -1,0 +1,65 @@
+"""Characterisation grid, corners and the stated point of the datasheets."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "flightcells.limits.toml"
+
+# input transition (20% to 80%) and output load, within the kit's own index ranges
+TRANSITIONS_NS = (0.0186, 0.174, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+
+# a grid point that the kit's tables hold too, for the datasheets, the
+# Verilog delays and the comparison with the kit
+STATED_TRANSITION_NS = 0.174
+STATED_LOAD_PF = 0.0234
+
+# a linear ramp runs 0 to 100% in the transition over this share of the swing
+RAMP_SHARE = 0.6
+
+
+class GridError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    lib: str                # committed Liberty, relative to the project
+
+    @property
+    def library_name(self):
+        return Path(self.lib).stem
+
+
+def corners(path=LIMITS):
+    """The corners of the locked specification, in its order."""
+    try:
+        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise GridError(f"can't read the corners from {path}: {error}") from None
+    found = []
+    for number, entry in enumerate(data.get("corner", []), 1):
+        try:
+            libs = entry["lib"]
+            if not isinstance(libs, list) or len(libs) != 1:
+                raise GridError(f"{path}: corner {number} names {libs!r}, not one Liberty file")
+            found.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
+                                float(entry["temp"]), libs[0]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise GridError(f"{path}: corner {number} lacks or garbles {error}") from None
+    if not found:
+        raise GridError(f"{path} names no corner")
+    return found
+
+
+def corner(name, path=LIMITS):
+    for item in corners(path):
+        if item.name == name:
+            return item
+    raise GridError(f"no corner named {name!r} in {path}")

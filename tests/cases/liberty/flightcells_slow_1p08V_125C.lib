@@ -1,0 +1,526 @@
+/* Test case: a Liberty of the flightcells cells in the form of our writer,
+   with made-up figures, so that the readers can be tested without a
+   characterisation. Tables are 3 by 3 round the stated point. */
+library (flightcells_slow_1p08V_125C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  operating_conditions (flightcells_slow_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : flightcells_slow_1p08V_125C;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408");
+    index_2 ("0.001, 0.0234, 0.0648");
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408");
+    index_2 ("0.001, 0.0234, 0.0648");
+  }
+  cell (fc_inv_1) {
+    area : 11.2896;
+    cell_leakage_power : 912.0;
+    leakage_power () {
+      value : 1043.5;
+      when : "A";
+    }
+    leakage_power () {
+      value : 780.5;
+      when : "!A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00366;
+    }
+    pin (Z) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06230, 0.07430, 0.08630", \
+            "0.06830, 0.08030, 0.09230", \
+            "0.07430, 0.08630, 0.09830" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.08390, 0.10090, 0.11790", \
+            "0.08790, 0.10490, 0.12190", \
+            "0.09190, 0.10890, 0.12590" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04010, 0.05210, 0.06410", \
+            "0.04610, 0.05810, 0.07010", \
+            "0.05210, 0.06410, 0.07610" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.05340, 0.07040, 0.08740", \
+            "0.05740, 0.07440, 0.09140", \
+            "0.06140, 0.07840, 0.09540" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00153, 0.00158, 0.00163", \
+            "0.00183, 0.00188, 0.00193", \
+            "0.00213, 0.00218, 0.00223" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00107, 0.00112, 0.00117", \
+            "0.00137, 0.00142, 0.00147", \
+            "0.00167, 0.00172, 0.00177" \
+          );
+        }
+      }
+    }
+  }
+  cell (fc_th22_1) {
+    area : 36.6912;
+    cell_leakage_power : 2383.63;
+    leakage_power () {
+      value : 2920.4;
+      when : "A&B&Z";
+    }
+    leakage_power () {
+      value : 1987.6;
+      when : "!A&!B&!Z";
+    }
+    leakage_power () {
+      value : 2488.0;
+      when : "A&!B&Z";
+    }
+    leakage_power () {
+      value : 2263.9;
+      when : "A&!B&!Z";
+    }
+    leakage_power () {
+      value : 2431.7;
+      when : "!A&B&Z";
+    }
+    leakage_power () {
+      value : 2210.2;
+      when : "!A&B&!Z";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00391;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00364;
+    }
+    statetable ("A B", "IQ") {
+      table : "H H : - : H, L L : - : L, H L : - : N, L H : - : N";
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "B";
+        sdf_cond : "B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.20340, 0.21540, 0.22740", \
+            "0.20940, 0.22140, 0.23340", \
+            "0.21540, 0.22740, 0.23940" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.10920, 0.12620, 0.14320", \
+            "0.11320, 0.13020, 0.14720", \
+            "0.11720, 0.13420, 0.15120" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B";
+        sdf_cond : "!B";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.16960, 0.18160, 0.19360", \
+            "0.17560, 0.18760, 0.19960", \
+            "0.18160, 0.19360, 0.20560" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06870, 0.08570, 0.10270", \
+            "0.07270, 0.08970, 0.10670", \
+            "0.07670, 0.09370, 0.11070" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A";
+        sdf_cond : "A";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.21590, 0.22790, 0.23990", \
+            "0.22190, 0.23390, 0.24590", \
+            "0.22790, 0.23990, 0.25190" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.11180, 0.12880, 0.14580", \
+            "0.11580, 0.13280, 0.14980", \
+            "0.11980, 0.13680, 0.15380" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        sdf_cond : "!A";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.18100, 0.19300, 0.20500", \
+            "0.18700, 0.19900, 0.21100", \
+            "0.19300, 0.20500, 0.21700" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.07110, 0.08810, 0.10510", \
+            "0.07510, 0.09210, 0.10910", \
+            "0.07910, 0.09610, 0.11310" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00426, 0.00431, 0.00436", \
+            "0.00456, 0.00461, 0.00466", \
+            "0.00486, 0.00491, 0.00496" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00309, 0.00314, 0.00319", \
+            "0.00339, 0.00344, 0.00349", \
+            "0.00369, 0.00374, 0.00379" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00438, 0.00443, 0.00448", \
+            "0.00468, 0.00473, 0.00478", \
+            "0.00498, 0.00503, 0.00508" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00317, 0.00322, 0.00327", \
+            "0.00347, 0.00352, 0.00357", \
+            "0.00377, 0.00382, 0.00387" \
+          );
+        }
+      }
+    }
+  }
+  cell (fcs_th22_1) {
+    area : 31.0464;
+    cell_leakage_power : 1633.80;
+    leakage_power () {
+      value : 1822.5;
+      when : "A&B&Z";
+    }
+    leakage_power () {
+      value : 1450.9;
+      when : "!A&!B&!Z";
+    }
+    leakage_power () {
+      value : 1688.2;
+      when : "A&!B&Z";
+    }
+    leakage_power () {
+      value : 1597.4;
+      when : "A&!B&!Z";
+    }
+    leakage_power () {
+      value : 1671.0;
+      when : "!A&B&Z";
+    }
+    leakage_power () {
+      value : 1572.8;
+      when : "!A&B&!Z";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00284;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00279;
+    }
+    statetable ("A B", "IQ") {
+      table : "H H : - : H, L L : - : L, H L : - : N, L H : - : N";
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "B";
+        sdf_cond : "B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.14820, 0.16020, 0.17220", \
+            "0.15420, 0.16620, 0.17820", \
+            "0.16020, 0.17220, 0.18420" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.09770, 0.11470, 0.13170", \
+            "0.10170, 0.11870, 0.13570", \
+            "0.10570, 0.12270, 0.13970" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B";
+        sdf_cond : "!B";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.13340, 0.14540, 0.15740", \
+            "0.13940, 0.15140, 0.16340", \
+            "0.14540, 0.15740, 0.16940" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06360, 0.08060, 0.09760", \
+            "0.06760, 0.08460, 0.10160", \
+            "0.07160, 0.08860, 0.10560" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A";
+        sdf_cond : "A";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.15280, 0.16480, 0.17680", \
+            "0.15880, 0.17080, 0.18280", \
+            "0.16480, 0.17680, 0.18880" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.10060, 0.11760, 0.13460", \
+            "0.10460, 0.12160, 0.13860", \
+            "0.10860, 0.12560, 0.14260" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        sdf_cond : "!A";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.13870, 0.15070, 0.16270", \
+            "0.14470, 0.15670, 0.16870", \
+            "0.15070, 0.16270, 0.17470" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06520, 0.08220, 0.09920", \
+            "0.06920, 0.08620, 0.10320", \
+            "0.07320, 0.09020, 0.10720" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00285, 0.00290, 0.00295", \
+            "0.00315, 0.00320, 0.00325", \
+            "0.00345, 0.00350, 0.00355" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00229, 0.00234, 0.00239", \
+            "0.00259, 0.00264, 0.00269", \
+            "0.00289, 0.00294, 0.00299" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00296, 0.00301, 0.00306", \
+            "0.00326, 0.00331, 0.00336", \
+            "0.00356, 0.00361, 0.00366" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00241, 0.00246, 0.00251", \
+            "0.00271, 0.00276, 0.00281", \
+            "0.00301, 0.00306, 0.00311" \
+          );
+        }
+      }
+    }
+  }
+  cell (fc_tap_1) {
+    area : 2.8224;
+  }
+  cell (fc_fill_1) {
+    area : 2.8224;
+  }
+  cell (fc_fill_2) {
+    area : 5.6448;
+  }
+  cell (fc_fill_4) {
+    area : 11.2896;
+  }
+}

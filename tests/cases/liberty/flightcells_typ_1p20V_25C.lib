@@ -1,0 +1,526 @@
+/* Test case: a Liberty of the flightcells cells in the form of our writer,
+   with made-up figures, so that the readers can be tested without a
+   characterisation. Tables are 3 by 3 round the stated point. */
+library (flightcells_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (flightcells_typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : flightcells_typ_1p20V_25C;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408");
+    index_2 ("0.001, 0.0234, 0.0648");
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408");
+    index_2 ("0.001, 0.0234, 0.0648");
+  }
+  cell (fc_inv_1) {
+    area : 11.2896;
+    cell_leakage_power : 45.4;
+    leakage_power () {
+      value : 52.1;
+      when : "A";
+    }
+    leakage_power () {
+      value : 38.7;
+      when : "!A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00381;
+    }
+    pin (Z) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.02320, 0.03520, 0.04720", \
+            "0.02920, 0.04120, 0.05320", \
+            "0.03520, 0.04720, 0.05920" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.03230, 0.04930, 0.06630", \
+            "0.03630, 0.05330, 0.07030", \
+            "0.04030, 0.05730, 0.07430" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.01170, 0.02370, 0.03570", \
+            "0.01770, 0.02970, 0.04170", \
+            "0.02370, 0.03570, 0.04770" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.01780, 0.03480, 0.05180", \
+            "0.02180, 0.03880, 0.05580", \
+            "0.02580, 0.04280, 0.05980" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00196, 0.00201, 0.00206", \
+            "0.00226, 0.00231, 0.00236", \
+            "0.00256, 0.00261, 0.00266" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00139, 0.00144, 0.00149", \
+            "0.00169, 0.00174, 0.00179", \
+            "0.00199, 0.00204, 0.00209" \
+          );
+        }
+      }
+    }
+  }
+  cell (fc_th22_1) {
+    area : 36.6912;
+    cell_leakage_power : 115.80;
+    leakage_power () {
+      value : 141.2;
+      when : "A&B&Z";
+    }
+    leakage_power () {
+      value : 96.3;
+      when : "!A&!B&!Z";
+    }
+    leakage_power () {
+      value : 120.8;
+      when : "A&!B&Z";
+    }
+    leakage_power () {
+      value : 110.5;
+      when : "A&!B&!Z";
+    }
+    leakage_power () {
+      value : 118.1;
+      when : "!A&B&Z";
+    }
+    leakage_power () {
+      value : 107.9;
+      when : "!A&B&!Z";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00402;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00377;
+    }
+    statetable ("A B", "IQ") {
+      table : "H H : - : H, L L : - : L, H L : - : N, L H : - : N";
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "B";
+        sdf_cond : "B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.09430, 0.10630, 0.11830", \
+            "0.10030, 0.11230, 0.12430", \
+            "0.10630, 0.11830, 0.13030" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04610, 0.06310, 0.08010", \
+            "0.05010, 0.06710, 0.08410", \
+            "0.05410, 0.07110, 0.08810" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B";
+        sdf_cond : "!B";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.07740, 0.08940, 0.10140", \
+            "0.08340, 0.09540, 0.10740", \
+            "0.08940, 0.10140, 0.11340" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.02490, 0.04190, 0.05890", \
+            "0.02890, 0.04590, 0.06290", \
+            "0.03290, 0.04990, 0.06690" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A";
+        sdf_cond : "A";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.10070, 0.11270, 0.12470", \
+            "0.10670, 0.11870, 0.13070", \
+            "0.11270, 0.12470, 0.13670" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04730, 0.06430, 0.08130", \
+            "0.05130, 0.06830, 0.08530", \
+            "0.05530, 0.07230, 0.08930" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        sdf_cond : "!A";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.08310, 0.09510, 0.10710", \
+            "0.08910, 0.10110, 0.11310", \
+            "0.09510, 0.10710, 0.11910" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.02620, 0.04320, 0.06020", \
+            "0.03020, 0.04720, 0.06420", \
+            "0.03420, 0.05120, 0.06820" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00527, 0.00532, 0.00537", \
+            "0.00557, 0.00562, 0.00567", \
+            "0.00587, 0.00592, 0.00597" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00383, 0.00388, 0.00393", \
+            "0.00413, 0.00418, 0.00423", \
+            "0.00443, 0.00448, 0.00453" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00542, 0.00547, 0.00552", \
+            "0.00572, 0.00577, 0.00582", \
+            "0.00602, 0.00607, 0.00612" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00396, 0.00401, 0.00406", \
+            "0.00426, 0.00431, 0.00436", \
+            "0.00456, 0.00461, 0.00466" \
+          );
+        }
+      }
+    }
+  }
+  cell (fcs_th22_1) {
+    area : 31.0464;
+    cell_leakage_power : 79.08;
+    leakage_power () {
+      value : 88.4;
+      when : "A&B&Z";
+    }
+    leakage_power () {
+      value : 70.2;
+      when : "!A&!B&!Z";
+    }
+    leakage_power () {
+      value : 81.6;
+      when : "A&!B&Z";
+    }
+    leakage_power () {
+      value : 77.3;
+      when : "A&!B&!Z";
+    }
+    leakage_power () {
+      value : 80.9;
+      when : "!A&B&Z";
+    }
+    leakage_power () {
+      value : 76.1;
+      when : "!A&B&!Z";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00295;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00288;
+    }
+    statetable ("A B", "IQ") {
+      table : "H H : - : H, L L : - : L, H L : - : N, L H : - : N";
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "B";
+        sdf_cond : "B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06660, 0.07860, 0.09060", \
+            "0.07260, 0.08460, 0.09660", \
+            "0.07860, 0.09060, 0.10260" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04020, 0.05720, 0.07420", \
+            "0.04420, 0.06120, 0.07820", \
+            "0.04820, 0.06520, 0.08220" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B";
+        sdf_cond : "!B";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.05910, 0.07110, 0.08310", \
+            "0.06510, 0.07710, 0.08910", \
+            "0.07110, 0.08310, 0.09510" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.02230, 0.03930, 0.05630", \
+            "0.02630, 0.04330, 0.06030", \
+            "0.03030, 0.04730, 0.06430" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A";
+        sdf_cond : "A";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06890, 0.08090, 0.09290", \
+            "0.07490, 0.08690, 0.09890", \
+            "0.08090, 0.09290, 0.10490" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04170, 0.05870, 0.07570", \
+            "0.04570, 0.06270, 0.07970", \
+            "0.04970, 0.06670, 0.08370" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        sdf_cond : "!A";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06180, 0.07380, 0.08580", \
+            "0.06780, 0.07980, 0.09180", \
+            "0.07380, 0.08580, 0.09780" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.02310, 0.04010, 0.05710", \
+            "0.02710, 0.04410, 0.06110", \
+            "0.03110, 0.04810, 0.06510" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00356, 0.00361, 0.00366", \
+            "0.00386, 0.00391, 0.00396", \
+            "0.00416, 0.00421, 0.00426" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00287, 0.00292, 0.00297", \
+            "0.00317, 0.00322, 0.00327", \
+            "0.00347, 0.00352, 0.00357" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00369, 0.00374, 0.00379", \
+            "0.00399, 0.00404, 0.00409", \
+            "0.00429, 0.00434, 0.00439" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00302, 0.00307, 0.00312", \
+            "0.00332, 0.00337, 0.00342", \
+            "0.00362, 0.00367, 0.00372" \
+          );
+        }
+      }
+    }
+  }
+  cell (fc_tap_1) {
+    area : 2.8224;
+  }
+  cell (fc_fill_1) {
+    area : 2.8224;
+  }
+  cell (fc_fill_2) {
+    area : 5.6448;
+  }
+  cell (fc_fill_4) {
+    area : 11.2896;
+  }
+}

@@ -1,0 +1,4 @@
+# the inverter listed twice
+[library]
+cells = ["fc_inv_1", "fc_th22_1", "fcs_th22_1", "fc_inv_1"]
+schematic = "cdl/{cell}.cdl"
