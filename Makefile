@@ -8,9 +8,9 @@ BUILD = build
 TYPICAL_LIB = lib/flightcells_typ_1p20V_25C.lib
 SLOW_LIB = lib/flightcells_slow_1p08V_125C.lib
 
-.PHONY: all gds lef lib verilog datasheets block extract views bands test pytest signoff clean
+.PHONY: all gds lef lib kit comparison verilog datasheets block extract views bands test pytest signoff clean
 
-all: gds lef lib verilog datasheets block
+all: gds lef lib verilog datasheets block comparison
 
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
@@ -30,6 +30,17 @@ extract: gds
 lib: extract lef
 	$(PYTHON) -m flightcells.characterise $(BUILD)/characterise
 	$(PYTHON) -m flightcells.liberty $(BUILD)/lib $(BUILD)/characterise $(BUILD)/lef/flightcells.lef
+
+KIT_CELLS = sg13g2_inv_1 sg13g2_and2_1 sg13g2_or2_1
+
+# the kit's cells, extracted and characterised as ours are
+kit: $(INSTALLED)
+	$(SIGNOFF) extract signoff/flightcells.toml $(KIT_CELLS)
+	$(PYTHON) -m flightcells.characterise $(BUILD)/characterise $(KIT_CELLS)
+
+# our cells beside the kit's, from the same characterisation run
+comparison: lib kit
+	$(PYTHON) -m flightcells.comparison $(BUILD)/comparison.rst $(BUILD)/characterise
 
 # specify delays from the committed typical Liberty
 verilog: $(INSTALLED) $(TYPICAL_LIB)
@@ -51,11 +62,12 @@ block: gds
 
 # copy rebuilt views over the committed ones; sign-off compares the two.
 # The Verilog and the datasheets read lib/, so they are rebuilt after its copy.
-views: lef lib block
+views: lef lib block comparison
 	cp $(BUILD)/lef/flightcells.lef $(BUILD)/lef/fc_site.lef lef/
 	mkdir -p lib
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/block/sampler.v block/
+	cp $(BUILD)/comparison.rst doc/
 	$(MAKE) verilog datasheets
 	cp $(BUILD)/verilog/flightcells.v verilog/
 	rm -rf doc/datasheets
@@ -66,8 +78,9 @@ views: lef lib block
 bands: gds
 	$(PYTHON) -m flightcells.bands $(BUILD)/gds
 
-# the ngspice cases simulate the extracted netlists
-pytest: extract
+# the ngspice cases simulate the extracted netlists, and the cross-checks
+# read the characterisation of our cells and the kit's
+pytest: lib kit
 	$(PYTHON) -m pytest -q
 
 signoff: all

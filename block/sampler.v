@@ -5,44 +5,66 @@ module sampler (
     in0_f,
     in1_t,
     in1_f,
+    in2_t,
+    in2_f,
     ki0_t,
     ki0_f,
     ki1_t,
     ki1_f,
+    ki2_t,
+    ki2_f,
     out0_t,
     out0_f,
     out1_t,
     out1_f,
+    out2_t,
+    out2_f,
     ko0_t,
     ko0_f,
     ko1_t,
-    ko1_f
+    ko1_f,
+    ko2_t,
+    ko2_f,
+    fcs_th23_1_z
 );
     input in0_t;
     input in0_f;
     input in1_t;
     input in1_f;
+    input in2_t;
+    input in2_f;
     input ki0_t;
     input ki0_f;
     input ki1_t;
     input ki1_f;
+    input ki2_t;
+    input ki2_f;
     output out0_t;
     output out0_f;
     output out1_t;
     output out1_f;
+    output out2_t;
+    output out2_f;
     output ko0_t;
     output ko0_f;
     output ko1_t;
     output ko1_f;
+    output ko2_t;
+    output ko2_f;
+    output fcs_th23_1_z;
 
     wire k2_0_f;
     wire k2_0_t;
     wire k2_1_f;
     wire k2_1_t;
+    wire k2_2_f;
+    wire k2_2_t;
     wire q1_0_f;
     wire q1_0_t;
     wire q1_1_f;
     wire q1_1_t;
+    wire q1_2_f;
+    wire q1_2_t;
 
     fc_th22_1 reg1_0_t (.A(in0_t), .B(k2_0_t), .Z(q1_0_t));
     fc_inv_1 ack1_0_t (.A(q1_0_t), .Z(ko0_t));
@@ -52,6 +74,10 @@ module sampler (
     fc_inv_1 ack1_1_t (.A(q1_1_t), .Z(ko1_t));
     fc_th22_1 reg1_1_f (.A(in1_f), .B(k2_1_f), .Z(q1_1_f));
     fc_inv_1 ack1_1_f (.A(q1_1_f), .Z(ko1_f));
+    fc_th22_1 reg1_2_t (.A(in2_t), .B(k2_2_t), .Z(q1_2_t));
+    fc_inv_1 ack1_2_t (.A(q1_2_t), .Z(ko2_t));
+    fc_th22_1 reg1_2_f (.A(in2_f), .B(k2_2_f), .Z(q1_2_f));
+    fc_inv_1 ack1_2_f (.A(q1_2_f), .Z(ko2_f));
     fcs_th22_1 reg2_0_t (.A(q1_0_t), .B(ki0_t), .Z(out0_t));
     fc_inv_1 ack2_0_t (.A(out0_t), .Z(k2_0_t));
     fcs_th22_1 reg2_0_f (.A(q1_0_f), .B(ki0_f), .Z(out0_f));
@@ -60,5 +86,10 @@ module sampler (
     fc_inv_1 ack2_1_t (.A(out1_t), .Z(k2_1_t));
     fcs_th22_1 reg2_1_f (.A(q1_1_f), .B(ki1_f), .Z(out1_f));
     fc_inv_1 ack2_1_f (.A(out1_f), .Z(k2_1_f));
+    fcs_th22_1 reg2_2_t (.A(q1_2_t), .B(ki2_t), .Z(out2_t));
+    fc_inv_1 ack2_2_t (.A(out2_t), .Z(k2_2_t));
+    fcs_th22_1 reg2_2_f (.A(q1_2_f), .B(ki2_f), .Z(out2_f));
+    fc_inv_1 ack2_2_f (.A(out2_f), .Z(k2_2_f));
+    fcs_th23_1 sample_fcs_th23_1 (.A(q1_0_f), .B(q1_1_f), .C(q1_2_f), .Z(fcs_th23_1_z));
 
 endmodule

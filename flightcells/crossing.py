@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from flightcells import ngspice
+from flightcells import grid, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -23,6 +23,11 @@ STEP = 1e-12
 BAND = 0.1
 POWER = ("VDD", "VSS")
 OUTPUT = "Z"
+
+# The largest step sits just short of STEP, because with STEP itself ngspice
+# often ends a run a rounding error short of the stop time and then rejects
+# that last step as too small.
+MAX_STEP = 0.999 * STEP
 
 # wait after the last ramp, some four time constants of a drive-1 output at
 # ss on top of 2 ns, so that a slow fight for the storage node shows in Z
@@ -34,24 +39,10 @@ class CaseError(ValueError):
     pass
 
 
-class MeasureError(ngspice.SpiceError):
-    pass
+MeasureError = measure.MeasureError
 
-
-@dataclass(frozen=True)
-class Corner:
-    section: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("mos_tt", 1.20, 25),
-    "ss": Corner("mos_ss", 1.08, 125),
-    "fs": Corner("mos_fs", 1.08, 125),
-    "sf": Corner("mos_sf", 1.08, -40),
-    "sf_125": Corner("mos_sf", 1.08, 125),
-}
+# the case file's cases name sf at -40 C plain sf
+CORNERS = dict(grid.BENCH_CORNERS, sf=grid.BENCH_CORNERS["sf_m40"])
 
 
 @dataclass(frozen=True)
@@ -191,14 +182,27 @@ def load_cases(path):
 def read_cell(name, folder=None):
     """Ports of the cell's extracted .subckt, in their order."""
     path = Path(folder or EXTRACTED) / f"{name}.spice"
+    if not path.is_file():
+        raise ngspice.SpiceError(f"no extracted netlist of {name} at {path}")
+    return read_subckt(path, name)
+
+
+def read_subckt(path, name):
+    """Ports of .subckt name in a SPICE file, in their order."""
+    path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
-        raise ngspice.SpiceError(f"no extracted netlist of {name}: {error}") from None
+        raise ngspice.SpiceError(f"can't read the netlist of {name}: {error}") from None
     for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = tuple(word for word in words[2:] if "=" not in word)
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            ports = tuple(ports)
             break
     else:
         raise ngspice.SpiceError(f"{path} has no .subckt {name}")
@@ -261,7 +265,7 @@ def _pwl(events, vdd, where):
     return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def deck(case, cell, events, stop):
+def deck(case, cell, events, stop, probes=()):
     corner = CORNERS[case.corner]
     stray = sorted({event.input.upper() for event in events} - {port.upper() for port in cell.inputs})
     if stray:
@@ -284,38 +288,40 @@ def deck(case, cell, events, stop):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP:g} {stop:.9g} 0 {STEP:g}",
-        f"wrdata {WAVE} v(z)",
+        "set numdgt=12",
+        f"tran {STEP:g} {stop:.9g} 0 {MAX_STEP:g}",
+        f"wrdata {WAVE} {' '.join(wave_names(probes))}",
         ".endc",
         ".end",
         "",
     ])
 
 
-def read_wave(path, stop):
-    """Time and Z of a run, which must reach the stop time."""
+def wave_names(probes=()):
+    """Vectors of the waveform file: Z, then each probed node, such as xcell.n1."""
+    return ["v(z)"] + [f"v({node.lower()})" for node in probes]
+
+
+def read_waves(path, stop, probes=()):
+    """Columns of a run by vector name, with time; the run must reach the stop time."""
     columns = ngspice.waveform(path)
-    if set(columns) != {"time", "v(z)"}:
-        raise MeasureError(f"{path}: columns {' '.join(columns)}, not time and v(z)")
-    times, z = columns["time"], columns["v(z)"]
-    if not all(math.isfinite(value) for value in times + z):
+    names = ["time"] + wave_names(probes)
+    if list(columns) != names:
+        raise MeasureError(f"{path}: columns {' '.join(columns)}, not {' '.join(names)}")
+    times = columns["time"]
+    if not all(math.isfinite(value) for column in columns.values() for value in column):
         raise MeasureError(f"{path}: a sample is not a number")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError(f"{path}: time does not always advance")
     if times[0] > 0 or times[-1] < stop - STEP / 10:
         raise MeasureError(f"{path} covers {times[0]:.4g} to {times[-1]:.4g} s, not 0 to {stop:.4g} s")
-    return times, z
+    return columns
 
 
-def crossing(times, values, level, rising, after=0.0):
-    """First time after `after` that the trace passes level in the given direction, interpolated."""
-    for i in range(1, len(times)):
-        if times[i] <= after:
-            continue
-        before, now = values[i - 1], values[i]
-        if (before < level <= now) if rising else (before > level >= now):
-            return times[i - 1] + (level - before) / (now - before) * (times[i] - times[i - 1])
-    raise MeasureError(f"Z never {'rose' if rising else 'fell'} through {level:.4g} V")
+def read_wave(path, stop):
+    """Time and Z of a run, which must reach the stop time."""
+    columns = read_waves(path, stop)
+    return columns["time"], columns["v(z)"]
 
 
 def judge(name, times, z, vdd, rising, start, crossed):
@@ -335,11 +341,12 @@ def judge(name, times, z, vdd, rising, start, crossed):
 
 # runs
 
-def simulate(folder, case, cell, events):
+def simulate(folder, case, cell, events, probes=()):
+    """Columns of one run by vector name; it stops a settling time after the last ramp."""
     stop = max(event.end for event in events) + SETTLE + SETTLE_OHMS * case.load
     stop = math.ceil(stop / STEP) * STEP
-    ngspice.run(folder, deck(case, cell, events, stop))
-    return read_wave(Path(folder) / WAVE, stop)
+    ngspice.run(folder, deck(case, cell, events, stop, probes))
+    return read_waves(Path(folder) / WAVE, stop, probes)
 
 
 def run_case(case, folder, netlists=None):
@@ -350,16 +357,16 @@ def run_case(case, folder, netlists=None):
     fixed = [event for event in case.events if not event.timed]
     if expected_state(cell, fixed) != case.rising:
         raise CaseError(f"{case.name}: the fixed ramps don't leave Z {'high' if case.rising else 'low'}")
-    times, z = simulate(folder / "crossing", case, cell, fixed)
-    crossed = crossing(times, z, vdd / 2, case.rising)
+    waves = simulate(folder / "crossing", case, cell, fixed)
+    crossed = measure.crossing(waves["time"], waves["v(z)"], vdd / 2, case.rising)
 
     placed = fixed + [Event(event.input, event.rising, event.ramp, crossed + event.at)
                       for event in case.events if event.timed]
     if expected_state(cell, placed) != case.rising:
         raise CaseError(f"{case.name}: the timed ramps change Z's state, so there is nothing to hold")
-    times, z = simulate(folder / "timed", case, cell, placed)
+    waves = simulate(folder / "timed", case, cell, placed)
     start = min([crossed] + [event.start for event in placed[len(fixed):]])
-    return judge(case.name, times, z, vdd, case.rising, start, crossed)
+    return judge(case.name, waves["time"], waves["v(z)"], vdd, case.rising, start, crossed)
 
 
 def _attempt(case, folder, netlists):

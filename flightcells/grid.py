@@ -3,6 +3,7 @@
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "flightcells.limits.toml"
@@ -18,6 +19,22 @@ STATED_LOAD_PF = 0.0234
 
 # a linear ramp runs 0 to 100% in the transition over this share of the swing
 RAMP_SHARE = 0.6
+
+
+class BenchCorner(NamedTuple):
+    section: str            # of the kit's cornerMOSlv.lib
+    vdd: float
+    temp: float
+
+
+# corners of the spec benches, beside the Liberty corners of the locked file
+BENCH_CORNERS = {
+    "tt": BenchCorner("mos_tt", 1.20, 25),
+    "ss": BenchCorner("mos_ss", 1.08, 125),
+    "fs": BenchCorner("mos_fs", 1.08, 125),
+    "sf_m40": BenchCorner("mos_sf", 1.08, -40),
+    "sf_125": BenchCorner("mos_sf", 1.08, 125),
+}
 
 
 class GridError(ValueError):

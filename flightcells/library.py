@@ -72,6 +72,7 @@ CELLS = [
     Cell("fc_inv_1", "inverter", ("A",), ("Z",)),
     threshold_gate("th22", "proposed"),
     threshold_gate("th22", "static"),
+    threshold_gate("th23", "static"),
     Cell("fc_tap_1", "tap"),
     Cell("fc_fill_1", "fill"),
     Cell("fc_fill_2", "fill"),

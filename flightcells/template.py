@@ -77,6 +77,13 @@ class Template:
         self.channel = (snap(low), snap((low + high) / 2), snap(high))
         self.cross = snap((self.ptap_top + self.ntap_bottom) / 2)
 
+        # A lane between the PMOS row-1 pads and the PMOS track, for a net
+        # that joins row-1 pads under the band. It is free wherever no inner
+        # contact of another net sits on it.
+        self.pmos_lane = snap(self.pmos_pads[0] + rules["Cnt.a"] / 2 + rules["M1.c1"] + rules["M1.b"] + wire / 2)
+        if self.pmos_lane + wire / 2 + rules["M1.b"] > self.pmos_track - wire / 2 + 1e-9:
+            raise RuleError(f"the PMOS lane at {self.pmos_lane:.3f} um crowds the PMOS track at {self.pmos_track:.3f} um")
+
         # pads beside contact columns
         # A pad moved by pad_shift away from the contact column next to its
         # gate keeps M1.b from that column. An uncontacted node of pad_node
@@ -593,19 +600,25 @@ def horizontal(canvas, net, y, x1, x2, width=None):
                snap(y + width / 2), net)
 
 
-def crossunder(canvas, template, net, x1, x2, flat=(False, False)):
+def crossunder(canvas, template, net, x1, x2, flat=(False, False), taps=()):
     """A poly wire in the NWell gap, contacted to Metal1 at both ends.
 
     Each end's Metal1 runs along a column, or lies flat where a channel
-    wire passes close above it.
+    wire passes close above it. Taps are further columns of the net that
+    the wire contacts between its ends.
     """
     rules = template.rules
     y = template.cross
     half = template.pad_size / 2
-    canvas.box("GatPoly", min(x1, x2) - half, y - CROSSUNDER_WIDTH / 2, max(x1, x2) + half,
-               y + CROSSUNDER_WIDTH / 2)
+    low, high = min(x1, x2), max(x1, x2)
+    # a tap keeps M1.b from the Metal1 of every other contact on the wire
+    reach = rules["Cnt.a"] + rules["M1.b"]
+    points = sorted((x1, x2) + tuple(taps))
+    if any(not low < x < high for x in taps) or any(b - a < reach - 1e-9 for a, b in zip(points, points[1:])):
+        raise RuleError(f"crossunder taps {sorted(taps)} are not inside {low} to {high} with {reach:.2f} um between contacts")
+    canvas.box("GatPoly", low - half, y - CROSSUNDER_WIDTH / 2, high + half, y + CROSSUNDER_WIDTH / 2)
     cap = rules["M1.c1"] + rules["Cnt.a"] / 2
-    for x, lying in zip((x1, x2), flat):
+    for x, lying in zip((x1, x2) + tuple(taps), tuple(flat) + (False,) * len(taps)):
         canvas.box("GatPoly", x - half, y - half, x + half, y + half)
         canvas.contact(x, y)
         if lying:

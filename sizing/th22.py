@@ -217,13 +217,15 @@ def crossing(times, trace, level, rising, after=0.0):
 
 def recovery(gate, changes, corner, load, folder):
     """Returns Z's 50% fall after NULL and, for the proposed gate, the delays
-    from X falling to N1 rising and from N1 rising to Z falling, all at VDD/2."""
+    from its loop node (X, or Z where Z drives the feedback inverter) falling
+    to N1 rising and from N1 rising to Z falling, all at VDD/2."""
     vdd = CORNERS[corner][1]
     t0 = null_time(load)
     wave = null_fall(gate, changes, corner, load, folder)
     times = wave["time"]
+    loop = GATES[gate].get("loop", "x")
     edges = {}
-    for node, rising in (("z", False), ("x", False), ("n1", True)):
+    for node, rising in (("z", False), (loop, False), ("n1", True)):
         if f"v({node})" not in wave:
             continue
         edges[node] = crossing(times, wave[f"v({node})"], vdd / 2, rising, after=t0)
@@ -231,7 +233,7 @@ def recovery(gate, changes, corner, load, folder):
             raise CheckFailed(f"{node} never crossed VDD/2 after NULL")
     if "n1" not in edges:
         return edges["z"], None, None
-    return edges["z"], edges["n1"] - edges["x"], edges["z"] - edges["n1"]
+    return edges["z"], edges["n1"] - edges[loop], edges["z"] - edges["n1"]
 
 
 def rebound(times, z, start, vdd):
@@ -267,10 +269,10 @@ def turnaround(gate, changes, corner, load, folder, extra=0.0):
     return (x_to_n1, n1_to_z), max(p for p, _ in peaks), all(ok for _, ok in peaks)
 
 
-def contention(gate, changes, corner, load, folder):
+def contention(gate, changes, corner, load, folder, x_level=0.5):
     """NULL held, one input rises at 0.5 ns and the other at 1.5 ns, in both
     orders. Returns the longer delays from the last input's 50% to Z's 90%
-    and, for the proposed gate, to X's 50%."""
+    and, for the proposed gate, to X crossing x_level of VDD."""
     vdd = CORNERS[corner][1]
     early = [(0, 0), (0.5e-9, 0), (0.5e-9 + RAMP, vdd)]
     late = [(0, 0), (1.5e-9, 0), (1.5e-9 + RAMP, vdd)]
@@ -283,7 +285,7 @@ def contention(gate, changes, corner, load, folder):
                     f".meas tran tz when v(z)={0.9 * vdd} rise=1"]
         names = ["tlast", "tz"]
         if has_x:
-            analysis.append(f".meas tran tx when v(x)={vdd / 2} rise=1")
+            analysis.append(f".meas tran tx when v(x)={x_level * vdd} rise=1")
             names.append("tx")
         text = deck(f"{gate} th22 contention", corner, body, analysis)
         output = ngspice.run(folder / f"last_{last}", text)

@@ -1,5 +1,6 @@
 """Release and turnaround of the extracted TH22s at Z's 50% crossing."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -23,35 +24,6 @@ def ramp(port, rising, at_ps, ramp_ps=20, timed=False):
 def release_case(name="probe", load_ff=1):
     return crossing.Case(name, "fc_th22_1", "tt", load_ff * 1e-15, True,
                          (ramp("A", True, 100), ramp("B", True, 100), ramp("A", False, 0, timed=True)))
-
-
-# crossing
-
-def test_crossing_interpolates_between_samples():
-    times = [0.0, 1.0, 2.0, 3.0]
-    assert crossing.crossing(times, [0.0, 0.2, 0.8, 1.0], 0.5, True) == pytest.approx(1.5)
-    assert crossing.crossing(times, [1.0, 0.9, 0.3, 0.0], 0.5, False) == pytest.approx(5 / 3)
-
-
-def test_crossing_on_a_sample_and_just_short_of_it():
-    times = [0.0, 1.0, 2.0]
-    assert crossing.crossing(times, [0.0, 0.5, 1.0], 0.5, True) == pytest.approx(1.0)
-    assert crossing.crossing(times, [0.0, 0.4999, 1.0], 0.5, True) == pytest.approx(1 + 0.0001 / 0.5001)
-
-
-def test_crossing_takes_the_first_after_the_given_time():
-    times = [0.0, 1.0, 2.0, 3.0, 4.0]
-    values = [0.0, 1.0, 0.0, 1.0, 1.0]
-    assert crossing.crossing(times, values, 0.5, True) == pytest.approx(0.5)
-    assert crossing.crossing(times, values, 0.5, True, after=1.0) == pytest.approx(2.5)
-
-
-def test_crossing_that_never_happens_raises():
-    times = [0.0, 1.0, 2.0]
-    with pytest.raises(crossing.MeasureError):
-        crossing.crossing(times, [0.0, 0.49, 0.2], 0.5, True)
-    with pytest.raises(crossing.MeasureError):
-        crossing.crossing(times, [0.0, 0.6, 1.0], 0.5, False)
 
 
 # judging Z against its band
@@ -135,6 +107,31 @@ def test_ports_come_from_the_subckt_line(tmp_path):
     text = crossing.deck(release_case(), cell, [ramp("A", True, 100)], 1e-9)
     assert "XCELL b a vss z vdd fc_th22_1" in text
     assert ".options num_threads=1" in text and ".lib cornerMOSlv.lib mos_tt" in text
+
+
+def test_deck_writes_probed_nodes_at_full_precision():
+    text = crossing.deck(release_case(), TH22_CELL, [ramp("A", True, 100)], 1e-9, probes=("XCELL.n1",))
+    assert "wrdata wave.txt v(z) v(xcell.n1)" in text
+    assert text.index("set numdgt=12") < text.index("wrdata")
+    step = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+    assert float(step.group(3)) < crossing.STEP == float(step.group(1))
+
+
+def test_probed_waveform_needs_its_columns_in_order(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(z) v(xcell.n1)\n 0 0 1\n 1e-12 0.1 0.9\n")
+    columns = crossing.read_waves(path, 1e-12, probes=("xcell.n1",))
+    assert columns["v(xcell.n1)"] == [1.0, 0.9]
+    with pytest.raises(crossing.MeasureError):
+        crossing.read_waves(path, 1e-12)
+    with pytest.raises(crossing.MeasureError):
+        crossing.read_waves(path, 1e-12, probes=("xcell.x",))
+
+
+def test_subckt_parameters_are_no_ports(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt fc_th22_1 A B Z VDD VSS params: wn=1u\n.ends\n")
+    assert crossing.read_subckt(path, "fc_th22_1").ports == ("A", "B", "Z", "VDD", "VSS")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -284,7 +281,7 @@ def test_refused_deck_fails(tmp_path):
 
 
 def test_output_that_never_crosses_fails(tmp_path):
-    with pytest.raises(crossing.MeasureError, match="never rose"):
+    with pytest.raises(crossing.MeasureError, match="never rises"):
         crossing.run_case(release_case(), tmp_path, netlists=CASES / "stuck")
 
 

@@ -38,6 +38,97 @@ primitive fc_th22_udp (Z, A, B);
     endtable
 endprimitive
 
+primitive fc_th23_udp (Z, A, B, C);
+    output Z;
+    reg Z;
+    input A, B, C;
+
+    table
+    // A B C : Z : Z+
+       0 0 0 : 0 : 0 ;
+       0 0 0 : 1 : 0 ;
+       0 0 0 : x : 0 ;
+       0 0 1 : 0 : - ;
+       0 0 1 : 1 : - ;
+       0 0 1 : x : x ;
+       0 0 x : 0 : 0 ;
+       0 0 x : 1 : x ;
+       0 0 x : x : x ;
+       0 1 0 : 0 : - ;
+       0 1 0 : 1 : - ;
+       0 1 0 : x : x ;
+       0 1 1 : 0 : 1 ;
+       0 1 1 : 1 : 1 ;
+       0 1 1 : x : 1 ;
+       0 1 x : 0 : x ;
+       0 1 x : 1 : 1 ;
+       0 1 x : x : x ;
+       0 x 0 : 0 : 0 ;
+       0 x 0 : 1 : x ;
+       0 x 0 : x : x ;
+       0 x 1 : 0 : x ;
+       0 x 1 : 1 : 1 ;
+       0 x 1 : x : x ;
+       0 x x : 0 : x ;
+       0 x x : 1 : x ;
+       0 x x : x : x ;
+       1 0 0 : 0 : - ;
+       1 0 0 : 1 : - ;
+       1 0 0 : x : x ;
+       1 0 1 : 0 : 1 ;
+       1 0 1 : 1 : 1 ;
+       1 0 1 : x : 1 ;
+       1 0 x : 0 : x ;
+       1 0 x : 1 : 1 ;
+       1 0 x : x : x ;
+       1 1 0 : 0 : 1 ;
+       1 1 0 : 1 : 1 ;
+       1 1 0 : x : 1 ;
+       1 1 1 : 0 : 1 ;
+       1 1 1 : 1 : 1 ;
+       1 1 1 : x : 1 ;
+       1 1 x : 0 : 1 ;
+       1 1 x : 1 : 1 ;
+       1 1 x : x : 1 ;
+       1 x 0 : 0 : x ;
+       1 x 0 : 1 : 1 ;
+       1 x 0 : x : x ;
+       1 x 1 : 0 : 1 ;
+       1 x 1 : 1 : 1 ;
+       1 x 1 : x : 1 ;
+       1 x x : 0 : x ;
+       1 x x : 1 : 1 ;
+       1 x x : x : x ;
+       x 0 0 : 0 : 0 ;
+       x 0 0 : 1 : x ;
+       x 0 0 : x : x ;
+       x 0 1 : 0 : x ;
+       x 0 1 : 1 : 1 ;
+       x 0 1 : x : x ;
+       x 0 x : 0 : x ;
+       x 0 x : 1 : x ;
+       x 0 x : x : x ;
+       x 1 0 : 0 : x ;
+       x 1 0 : 1 : 1 ;
+       x 1 0 : x : x ;
+       x 1 1 : 0 : 1 ;
+       x 1 1 : 1 : 1 ;
+       x 1 1 : x : 1 ;
+       x 1 x : 0 : x ;
+       x 1 x : 1 : 1 ;
+       x 1 x : x : x ;
+       x x 0 : 0 : x ;
+       x x 0 : 1 : x ;
+       x x 0 : x : x ;
+       x x 1 : 0 : x ;
+       x x 1 : 1 : 1 ;
+       x x 1 : x : x ;
+       x x x : 0 : x ;
+       x x x : 1 : x ;
+       x x x : x : x ;
+    endtable
+endprimitive
+
 `celldefine
 module fc_inv_1 (A, Z);
     input A;
@@ -75,6 +166,21 @@ module fcs_th22_1 (A, B, Z);
     specify
         (A => Z) = (0.2192, 0.2295);
         (B => Z) = (0.2127, 0.2213);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fcs_th23_1 (A, B, C, Z);
+    input A, B, C;
+    output Z;
+
+    fc_th23_udp gate (Z, A, B, C);
+
+    specify
+        (A => Z) = (0.2796, 0.3681);
+        (B => Z) = (0.2821, 0.3503);
+        (C => Z) = (0.2833, 0.3309);
     endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 """Layout scripts, one module per cell family."""
 
-from . import fill, inv, th22
+from . import fill, inv, th22, th23
 
 CELLS = {}
-for module in (inv, fill, th22):
+for module in (inv, fill, th22, th23):
     CELLS.update(module.CELLS)

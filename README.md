@@ -11,20 +11,21 @@ On a fresh machine, from the top of the repository:
     make
     make test
 
-`make` draws every listed cell from the rule table and writes its views (GDS, LEF, Verilog) under `build/`. `make test` extracts the cells, runs pytest on the product code and the ngspice cases, and then the sign-off.
+`make` draws every listed cell from the rule table, extracts it with `signoff extract`, characterises it at tt and ss, and writes its views (GDS, LEF, Liberty, Verilog, datasheets) and the routed sampler block under `build/`. `make test` runs pytest on the product code and the ngspice cases, and then the sign-off.
 
 ## Working on the cells
 
-The schematics in `cdl/` hold every device size and pin direction, and the layout scripts, the LEF writer and the sizing sweeps read them. After a change to a cell, `make views` copies the rebuilt LEF and Verilog over the committed views, which the sign-off compares with fresh builds. `.venv/bin/python sizing/th22.py` reruns the TH22 sizing sweeps, and `make bands` prints the band table of the drawn template.
+The schematics in `cdl/` hold every device size and pin direction, and the layout scripts, the LEF writer and the sizing sweeps read them. After a change to a cell, `make views` copies the rebuilt LEF, Liberty, Verilog, datasheets and sampler netlist over the committed ones, which the sign-off compares with fresh builds. `make lib` characterises the cells alone, and `make block` places and routes the sampler. `.venv/bin/python sizing/th22.py` reruns the TH22 sizing sweeps, and `make bands` prints the band table of the drawn template.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs checks |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs and the routed block |
 | Python 3.11 with klayout (pip) | layout scripts, view writers and tests; `make` sets up `.venv` |
 | KLayout, Magic, Netgen | run by `signoff` |
 | ngspice 45 | sizing sweeps, characterisation, the benches and the ngspice cases |
+| OpenROAD | places and routes the sampler block |
 | Icarus Verilog | the Verilog model tests |
 | GNU patch | applies the keeper cuts of the drift measurement to copies of the schematics |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
@@ -39,7 +40,8 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that 
 | `flightcells/` | drawing primitives, the row template, view writers |
 | `flightcells/cells/` | one layout script per cell family |
 | `cdl/` | schematics, written apart from the layouts |
-| `lef/`, `verilog/` | generated views, committed |
+| `lef/`, `lib/`, `verilog/`, `doc/datasheets/` | generated views, committed |
+| `block/` | the sampler block: netlist generator, OpenROAD script, GDS writer |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | template, circuits, design review and runtime notes |
+| `doc/` | template, circuits, blocks, design review and runtime notes |
 | `sizing/` | ngspice sizing sweeps on the schematics |
