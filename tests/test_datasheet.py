@@ -3,8 +3,13 @@ from pathlib import Path
 import pytest
 
 from flightcells import datasheet, grid
-from flightcells.library import CELLS, threshold_gate
+from flightcells import library
+from flightcells.library import threshold_gate
 from flightcells.liberty_read import LibertyError
+
+# the cells that the test-case Liberty files hold
+CELLS = [library.cell(name) for name in ("fc_inv_1", "fc_th22_1", "fcs_th22_1", "fc_tap_1",
+                                          "fc_fill_1", "fc_fill_2", "fc_fill_4")]
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "doc" / "datasheets"
@@ -233,7 +238,7 @@ def test_nothing_written_when_a_page_fails(tmp_path, row):
 
 def test_committed_pages_are_current(tmp_path, row):
     libraries = datasheet.load(CORNERS, ROOT)
-    written = datasheet.write(tmp_path, CELLS, libraries, CDL, row)
+    written = datasheet.write(tmp_path, library.CELLS, libraries, CDL, row)
     assert sorted(path.name for path in COMMITTED.glob("*.rst")) == written
     for name in written:
         assert (COMMITTED / name).read_text() == (tmp_path / name).read_text(), \

@@ -158,8 +158,11 @@ def test_registers_alternate_topology_by_stage():
 
 
 def test_new_threshold_gates_drop_in():
-    gates = [threshold_gate(name, topology) for name in ("th12", "th23", "th33", "th23w2", "th34w2", "th44")
-             for topology in ("proposed", "static")]
+    listed = {cell.name for cell in library.CELLS}
+    gates = [gate for gate in (threshold_gate(name, topology)
+                               for name in ("th12", "th23", "th33", "th23w2", "th34w2", "th44")
+                               for topology in ("proposed", "static"))
+             if gate.name not in listed]
     netlist = sampler.pipeline(library.CELLS + gates)
     assert {cell.name for cell in gates} <= netlist.used()
     assert structure_faults(netlist) == []
@@ -178,7 +181,8 @@ def test_the_widest_gate_sets_the_bits(names):
 
 
 def test_two_input_gates_keep_two_bits():
-    netlist = sampler.pipeline(library.CELLS + [threshold_gate("th12", "static")])
+    two_inputs = [cell for cell in library.CELLS if len(cell.inputs) <= 2]
+    netlist = sampler.pipeline(two_inputs + [threshold_gate("th12", "static")])
     assert "in1_t" in netlist.inputs and "in2_t" not in netlist.inputs
 
 
@@ -278,8 +282,10 @@ def simulate(netlist, folder):
 def test_each_rail_hands_data_and_null_through(tmp_path):
     netlist = sampler.pipeline(library.CELLS)
     results = simulate(netlist, tmp_path)
-    # four rails: two checks after the reset, then six of the wave and three of the quiet rails each
-    assert len(results) == 4 * 2 + 4 * (6 + 3)
+    # two checks a rail after the reset, then six of its wave and one on each quiet rail
+    rails = len([net for net in netlist.outputs if net.startswith("out")])
+    assert rails == 2 * max(len(cell.inputs) for cell in library.CELLS)
+    assert len(results) == rails * 2 + rails * (6 + rails - 1)
     assert [result for result in results if result[2] != result[3]] == []
 
 

@@ -511,6 +511,302 @@ library (flightcells_slow_1p08V_125C) {
       }
     }
   }
+  cell (fcs_th23_1) {
+    area : 45.1584;
+    cell_leakage_power : 2384.00;
+    leakage_power () {
+      value : 2364.0;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 2872.0;
+      when : "!A&!B&C&!Z";
+    }
+    leakage_power () {
+      value : 2498.0;
+      when : "!A&!B&C&Z";
+    }
+    leakage_power () {
+      value : 2614.0;
+      when : "!A&B&!C&!Z";
+    }
+    leakage_power () {
+      value : 2428.0;
+      when : "!A&B&!C&Z";
+    }
+    leakage_power () {
+      value : 2256.0;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 2782.0;
+      when : "A&!B&!C&!Z";
+    }
+    leakage_power () {
+      value : 2280.0;
+      when : "A&!B&!C&Z";
+    }
+    leakage_power () {
+      value : 2054.0;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 2170.0;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 1906.0;
+      when : "A&B&C";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00400;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00386;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.00377;
+    }
+    statetable ("A B C", "IQ") {
+      table : "L L L : - : L, L L H : - : N, L H L : - : N, L H H : - : H, H L L : - : N, H L H : - : H, H H L : - : H, H H H : - : H";
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B&C";
+        sdf_cond : "!B&C";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.14592, 0.16512, 0.18432", \
+            "0.15552, 0.17472, 0.19392", \
+            "0.16512, 0.18432, 0.20352" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06640, 0.09360, 0.12080", \
+            "0.07280, 0.10000, 0.12720", \
+            "0.07920, 0.10640, 0.13360" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B&!C";
+        sdf_cond : "!B&!C";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.13488, 0.15408, 0.17328", \
+            "0.14448, 0.16368, 0.18288", \
+            "0.15408, 0.17328, 0.19248" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.03776, 0.06496, 0.09216", \
+            "0.04416, 0.07136, 0.09856", \
+            "0.05056, 0.07776, 0.10496" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A&!C";
+        sdf_cond : "A&!C";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.14960, 0.16880, 0.18800", \
+            "0.15920, 0.17840, 0.19760", \
+            "0.16880, 0.18800, 0.20720" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06768, 0.09488, 0.12208", \
+            "0.07408, 0.10128, 0.12848", \
+            "0.08048, 0.10768, 0.13488" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!C";
+        sdf_cond : "!A&!C";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.13856, 0.15776, 0.17696", \
+            "0.14816, 0.16736, 0.18656", \
+            "0.15776, 0.17696, 0.19616" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.03904, 0.06624, 0.09344", \
+            "0.04544, 0.07264, 0.09984", \
+            "0.05184, 0.07904, 0.10624" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A&!B";
+        sdf_cond : "A&!B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.15328, 0.17248, 0.19168", \
+            "0.16288, 0.18208, 0.20128", \
+            "0.17248, 0.19168, 0.21088" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.06896, 0.09616, 0.12336", \
+            "0.07536, 0.10256, 0.12976", \
+            "0.08176, 0.10896, 0.13616" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!B";
+        sdf_cond : "!A&!B";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.14224, 0.16144, 0.18064", \
+            "0.15184, 0.17104, 0.19024", \
+            "0.16144, 0.18064, 0.19984" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04032, 0.06752, 0.09472", \
+            "0.04672, 0.07392, 0.10112", \
+            "0.05312, 0.08032, 0.10752" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&C";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00739, 0.00747, 0.00755", \
+            "0.00787, 0.00795, 0.00803", \
+            "0.00835, 0.00843, 0.00851" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&!C";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00594, 0.00602, 0.00610", \
+            "0.00642, 0.00650, 0.00658", \
+            "0.00690, 0.00698, 0.00706" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A&!C";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00757, 0.00765, 0.00773", \
+            "0.00805, 0.00813, 0.00821", \
+            "0.00853, 0.00861, 0.00869" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A&!C";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00611, 0.00619, 0.00627", \
+            "0.00659, 0.00667, 0.00675", \
+            "0.00707, 0.00715, 0.00723" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        when : "A&!B";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00774, 0.00782, 0.00790", \
+            "0.00822, 0.00830, 0.00838", \
+            "0.00870, 0.00878, 0.00886" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        when : "!A&!B";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00629, 0.00637, 0.00645", \
+            "0.00677, 0.00685, 0.00693", \
+            "0.00725, 0.00733, 0.00741" \
+          );
+        }
+      }
+    }
+  }
   cell (fc_tap_1) {
     area : 2.8224;
   }

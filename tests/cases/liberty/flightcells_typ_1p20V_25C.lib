@@ -511,6 +511,302 @@ library (flightcells_typ_1p20V_25C) {
       }
     }
   }
+  cell (fcs_th23_1) {
+    area : 45.1584;
+    cell_leakage_power : 119.20;
+    leakage_power () {
+      value : 118.2;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 143.6;
+      when : "!A&!B&C&!Z";
+    }
+    leakage_power () {
+      value : 124.9;
+      when : "!A&!B&C&Z";
+    }
+    leakage_power () {
+      value : 130.7;
+      when : "!A&B&!C&!Z";
+    }
+    leakage_power () {
+      value : 121.4;
+      when : "!A&B&!C&Z";
+    }
+    leakage_power () {
+      value : 112.8;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 139.1;
+      when : "A&!B&!C&!Z";
+    }
+    leakage_power () {
+      value : 114.0;
+      when : "A&!B&!C&Z";
+    }
+    leakage_power () {
+      value : 102.7;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 108.5;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 95.3;
+      when : "A&B&C";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00412;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00398;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.00389;
+    }
+    statetable ("A B C", "IQ") {
+      table : "L L L : - : L, L L H : - : N, L H L : - : N, L H H : - : H, H L L : - : N, H L H : - : H, H H L : - : H, H H H : - : H";
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B&C";
+        sdf_cond : "!B&C";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.09120, 0.10320, 0.11520", \
+            "0.09720, 0.10920, 0.12120", \
+            "0.10320, 0.11520, 0.12720" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04150, 0.05850, 0.07550", \
+            "0.04550, 0.06250, 0.07950", \
+            "0.04950, 0.06650, 0.08350" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B&!C";
+        sdf_cond : "!B&!C";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.08430, 0.09630, 0.10830", \
+            "0.09030, 0.10230, 0.11430", \
+            "0.09630, 0.10830, 0.12030" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.02360, 0.04060, 0.05760", \
+            "0.02760, 0.04460, 0.06160", \
+            "0.03160, 0.04860, 0.06560" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A&!C";
+        sdf_cond : "A&!C";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.09350, 0.10550, 0.11750", \
+            "0.09950, 0.11150, 0.12350", \
+            "0.10550, 0.11750, 0.12950" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04230, 0.05930, 0.07630", \
+            "0.04630, 0.06330, 0.08030", \
+            "0.05030, 0.06730, 0.08430" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!C";
+        sdf_cond : "!A&!C";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.08660, 0.09860, 0.11060", \
+            "0.09260, 0.10460, 0.11660", \
+            "0.09860, 0.11060, 0.12260" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.02440, 0.04140, 0.05840", \
+            "0.02840, 0.04540, 0.06240", \
+            "0.03240, 0.04940, 0.06640" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A&!B";
+        sdf_cond : "A&!B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.09580, 0.10780, 0.11980", \
+            "0.10180, 0.11380, 0.12580", \
+            "0.10780, 0.11980, 0.13180" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04310, 0.06010, 0.07710", \
+            "0.04710, 0.06410, 0.08110", \
+            "0.05110, 0.06810, 0.08510" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!B";
+        sdf_cond : "!A&!B";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.08890, 0.10090, 0.11290", \
+            "0.09490, 0.10690, 0.11890", \
+            "0.10090, 0.11290, 0.12490" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.02520, 0.04220, 0.05920", \
+            "0.02920, 0.04620, 0.06320", \
+            "0.03320, 0.05020, 0.06720" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&C";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00462, 0.00467, 0.00472", \
+            "0.00492, 0.00497, 0.00502", \
+            "0.00522, 0.00527, 0.00532" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&!C";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00371, 0.00376, 0.00381", \
+            "0.00401, 0.00406, 0.00411", \
+            "0.00431, 0.00436, 0.00441" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A&!C";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00473, 0.00478, 0.00483", \
+            "0.00503, 0.00508, 0.00513", \
+            "0.00533, 0.00538, 0.00543" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A&!C";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00382, 0.00387, 0.00392", \
+            "0.00412, 0.00417, 0.00422", \
+            "0.00442, 0.00447, 0.00452" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        when : "A&!B";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00484, 0.00489, 0.00494", \
+            "0.00514, 0.00519, 0.00524", \
+            "0.00544, 0.00549, 0.00554" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        when : "!A&!B";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00393, 0.00398, 0.00403", \
+            "0.00423, 0.00428, 0.00433", \
+            "0.00453, 0.00458, 0.00463" \
+          );
+        }
+      }
+    }
+  }
   cell (fc_tap_1) {
     area : 2.8224;
   }
