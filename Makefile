@@ -8,9 +8,10 @@ BUILD = build
 TYPICAL_LIB = lib/flightcells_typ_1p20V_25C.lib
 SLOW_LIB = lib/flightcells_slow_1p08V_125C.lib
 
-.PHONY: all gds lef lib kit comparison verilog datasheets block extract views bands test pytest signoff clean
+.PHONY: all gds lef lib kit comparison verilog datasheets block sequences extract views bands test pytest \
+	signoff signoff-main signoff-sequences clean
 
-all: gds lef lib verilog datasheets block comparison
+all: gds lef lib verilog datasheets block comparison sequences
 
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
@@ -52,6 +53,10 @@ datasheets: $(INSTALLED) $(TYPICAL_LIB) $(SLOW_LIB)
 	rm -rf $(BUILD)/datasheets
 	$(PYTHON) -m flightcells.datasheet $(BUILD)/datasheets
 
+# logic-check vectors of every DATA/NULL sequence of each threshold gate
+sequences: $(INSTALLED)
+	$(PYTHON) -m flightcells.sequences $(BUILD)/sequences.vectors.toml
+
 # the sampler, placed and routed with every row cell; OpenROAD's log is build/block/pnr.log
 block: gds
 	mkdir -p $(BUILD)/block
@@ -62,12 +67,13 @@ block: gds
 
 # copy rebuilt views over the committed ones; sign-off compares the two.
 # The Verilog and the datasheets read lib/, so they are rebuilt after its copy.
-views: lef lib block comparison
+views: lef lib block comparison sequences
 	cp $(BUILD)/lef/flightcells.lef $(BUILD)/lef/fc_site.lef lef/
 	mkdir -p lib
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/block/sampler.v block/
 	cp $(BUILD)/comparison.rst doc/
+	cp $(BUILD)/sequences.vectors.toml signoff/
 	$(MAKE) verilog datasheets
 	cp $(BUILD)/verilog/flightcells.v verilog/
 	rm -rf doc/datasheets
@@ -83,8 +89,14 @@ bands: gds
 pytest: lib kit
 	$(PYTHON) -m pytest -q
 
-signoff: all
+# the whole library, then the logic check on every DATA/NULL sequence
+signoff: signoff-main signoff-sequences
+
+signoff-main: all
 	$(SIGNOFF) run signoff/flightcells.toml
+
+signoff-sequences: all
+	$(SIGNOFF) run signoff/sequences.toml --only logic
 
 test: pytest signoff
 
