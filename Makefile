@@ -8,7 +8,7 @@ BUILD = build
 TYPICAL_LIB = lib/flightcells_typ_1p20V_25C.lib
 SLOW_LIB = lib/flightcells_slow_1p08V_125C.lib
 
-.PHONY: all gds lef lib kit comparison verilog datasheets block sequences extract views bands test pytest \
+.PHONY: all gds lef lib kit comparison verilog datasheets block sequences guard extract views bands test pytest \
 	signoff signoff-main signoff-sequences clean
 
 all: gds lef lib verilog datasheets block comparison sequences
@@ -52,6 +52,10 @@ verilog: $(INSTALLED) $(TYPICAL_LIB)
 datasheets: $(INSTALLED) $(TYPICAL_LIB) $(SLOW_LIB)
 	rm -rf $(BUILD)/datasheets
 	$(PYTHON) -m flightcells.datasheet $(BUILD)/datasheets
+
+# hardening rules on every cell, every abutted pair and flip, the gate rows and the routed sampler
+guard: block
+	$(PYTHON) -m flightcells.guard --cells $(BUILD)/gds --block $(BUILD)/block/sampler.gds
 
 # logic-check vectors of every DATA/NULL sequence of each threshold gate
 sequences: $(INSTALLED)
