@@ -173,6 +173,35 @@ output inverter  MNO     Z      N     VSS     0.74/0.13
 output inverter  MPO     Z      N     VDD     1.12/0.13
 ===============  ======  =====  ====  ======  =========
 
+Static TH23
+-----------
+
+``fcs_th23_1`` is the static gate of TH23 (Z rises when two of A, B and C are
+high). Its set network is three series pairs (AB, AC and BC) on N, and its
+reset stack is A, C and B in series from VDD. The hold networks follow the TH22
+form: hold1 is one pair of an input device and a Z-gated device per input, and
+hold0 is one series triple per pair of inputs (two input devices and a Z-gated
+device), so that no inner node joins three devices. The hold0 triples are one
+deeper than in TH22 and are widened by that depth to 0.63 um. The three-deep
+reset stack keeps 1.12 um, because widening it would take two 0.84 um fingers
+per input and double the reset load on every input. The NULL path is slower than
+in TH22 for that reason. The gate has 26 devices, 13 of each type, and the
+cell is 16 sites wide (45.16 um2).
+
+==========  =========================  ======================  =========
+Network     Devices                    Conducts when           W (um)
+==========  =========================  ======================  =========
+set         MNS1A-MNS1B, MNS2A-MNS2C,  two inputs high         0.74
+            MNS3B-MNS3C
+reset       MPRA, MPRC, MPRB           all inputs low          1.12
+hold1       MNHA-MNHZA, MNHB-MNHZB,    Z high, an input high   0.30
+            MNHC-MNHZC
+hold0       MPH1A-MPH1B-MPH1Z,         Z low, two inputs low   0.63
+            MPH2A-MPH2C-MPH2Z,
+            MPH3B-MPH3C-MPH3Z
+output      MNO, MPO                   inverter of N           0.74, 1.12
+==========  =========================  ======================  =========
+
 Inverter
 --------
 
@@ -203,11 +232,17 @@ fc_th22_1   N1    Z low, B high         4.37    123     17.8 us   178000
 fc_th22_1   X     Z low, A or B high    2.36    379     3.1 us
 fcs_th22_1  N     Z high, B high        6.56    869     3.8 us    44000
 fcs_th22_1  Z     Z low, A high         3.75    436     4.3 us
+fcs_th23_1  N     Z high, C high        8.28    1080    3.8 us
+fcs_th23_1  Z     Z low, an input high  5.69    436     6.5 us    66000
 ==========  ====  ====================  ======  ======  ========  ==========
 
 For example, N1 of the proposed gate: 4.37 fF times 0.5 V over 123 pA is
-17.8 us, so the step is 178 us. The
-figures come from the run ``python3 sizing/th22.py`` of 2026-12-19, and
+17.8 us, so the step is 178 us. The TH22
+figures come from the run ``python3 sizing/th22.py`` of 2026-12-19. The TH23
+figures come from the same drift measurement applied to ``cdl/fcs_th23_1.cdl``
+on 2026-12-20, which gave the TH22 rows again to the digit. Z's capacitance
+there agrees with a hand sum of its three on-state 0.63 um hold0 gates (about
+4.3 fF at 17.5 fF/um2) plus about 1.3 fF of off gates, drains and overlaps.
 ``signoff/flightcells.toml`` sets these steps.
 
 X and Z keep their drivers when the keeper is cut, so for them I is the

@@ -106,7 +106,9 @@ gate pads: the NMOS track at y = 1.09 runs above VSS contacts, which are kept
 low, and the PMOS track at y = 4.75 runs between signal contacts, kept low,
 and VDD contacts, kept high. Three Metal1 channel tracks (y = 2.38, 2.75 and
 3.12) run over the rings, and one poly wire in the NWell gap (y = 2.75),
-contacted at both ends, crosses under the Metal1 columns. A width step inside a
+contacted at both ends, crosses under the Metal1 columns. The static TH23 needs
+one more PMOS net along its band, so a lane at y = 4.38 runs just above the
+row-1 pads, M1.b clear of both the pads and the PMOS track. A width step inside a
 diffusion strip falls Act.c (0.23 um) from the wider gate and Gat.d (0.07 um)
 from the narrower one.
 
@@ -115,13 +117,15 @@ Areas
 
 Areas are width times height from the LEF, as the sign-off's ``area_um2``
 figures give them in the run ``signoff run signoff/flightcells.toml`` of
-2026-12-19 at commit ``95083ea``.
+2026-12-19 at commit ``95083ea`` (``fcs_th23_1`` from the LEF written by
+``make lef`` on 2026-12-20).
 
 ==============  =====  ==========  ===========================
 Cell            Sites  Area (um2)  Against sg13g2_and2_1 (9.07)
 ==============  =====  ==========  ===========================
 fc_th22_1          13       36.69  4.05 times
 fcs_th22_1         11       31.05  3.42 times
+fcs_th23_1         16       45.16  4.98 times
 fc_inv_1            4       11.29  1.24 times
 fc_tap_1            1        2.82
 fc_fill_1           1        2.82
