@@ -6,29 +6,39 @@ CI must finish within 60 minutes on a machine with 2 cores, so every step of
 (``taskset -c 0,1``), against the 2-core budget of the specification.
 
 The figures below come from one run of each step in a fresh clone of commit
-``c73153f`` on 2026-12-19 (the install on 8 cores from commit ``cbc74c6`` the
-same day), timed with ``/usr/bin/time``: ``make .venv/bin/python``
-(the venv and pip install), ``make all`` (GDS, LEF and Verilog of the seven
-cells), ``make pytest`` and ``signoff run signoff/flightcells.toml``. The
-sign-off run held drc, abutment, lvs, pex, lef, original and rebuilt; logic,
-liberty, arcs and routed stopped at once because their inputs do not exist yet.
+``c7e4928`` on 2026-12-20, each step a separate ``make`` call timed by the
+shell. Other jobs kept the machine's load average between 2 and 12 during
+both runs (8 to 11 for most of the 2-core run), so the figures are upper
+bounds. A separate ``make comparison`` call characterises our cells a second
+time, so the kit's own share is that figure less the characterisation; in
+``make test``, which is one ``make`` call, the cells are characterised once.
 
 =========================================  =========  =========  ===========
 Step                                       8 cores    2 cores    Budget
 =========================================  =========  =========  ===========
-install (venv, pip)                        18.7 s     19.4 s     4 min, with
+install (venv, pip)                        18.6 s     18.3 s     4 min, with
                                                                  build and
-views: GDS, LEF, Verilog                   0.9 s      1.0 s      extraction
-pytest (225 tests)                         2.9 s      2.3 s      2 min
-sign-off, main configuration               20.5 s     48.6 s     24 min
-characterisation, both corners             not built  not built  12 min
-sampler and rings, place and route         not built  not built  8 min
-sequence and margin configurations         not built  not built  6 min
+views: GDS, LEF                            1.2 s      1.2 s      extraction
+extraction (``signoff extract``)           3.2 s      5.2 s
+characterisation, both corners, 4 cells    55.3 s     86.1 s     12 min
+kit cells and comparison (with a second    70.5 s     101.0 s
+characterisation of our cells)
+Verilog and datasheets                     0.4 s      0.5 s
+sampler, place and route and GDS           4.9 s      4.0 s      8 min
+pytest (990 tests)                         57.5 s     71.6 s     2 min
+sign-off, main configuration               52.4 s     87.4 s     24 min
+sequence configuration                     not timed  not timed  6 min
 =========================================  =========  =========  ===========
 
-On 2 cores most of the sign-off run goes to abutment and DRC, which run side
-by side. The whole of ``make test`` takes under a minute and a half on 2
-cores, well inside the 60 minutes, and the parts still to come carry the rest
-of the budget. The logic check will be the one to watch: its threshold-gate
-vectors last 178 us (proposed) and 44 us (static), and it has not been timed
-because it needs the Liberty.
+The whole of ``make test`` takes about 5 minutes on 2 cores, well inside the
+60 minutes. The characterisation grows with the cell count, at about 3 s of
+one core for each arc and corner, and is the step to watch as the library
+grows. The logic check with its long held-state steps (178 us for
+``fc_th22_1``) takes under 20 s. The sequence configuration ran its logic
+check on every DATA/NULL sequence of the four threshold gates in 12 s on 8
+cores (2026-12-20, ``signoff run signoff/sequences.toml --only logic``).
+
+On a quiet machine the characteriser's own run of 2026-12-19 took 9 s on 8
+cores and 27 s on 2 for the three cells with inputs then listed, and the
+sampler's place and route took 2.4 s and 2.8 s (medians of three runs of
+``make block``).
