@@ -250,15 +250,9 @@ def capacitance_cases(cell):
 def _subckt(path, name):
     """Port words and body lines of one .subckt, with + continuations joined."""
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"can't read the netlist {path}: {error}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+        lines = ngspice.netlist_lines(path)
+    except ngspice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
     for number, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:

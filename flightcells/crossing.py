@@ -190,11 +190,7 @@ def read_cell(name, folder=None):
 def read_subckt(path, name):
     """Ports of .subckt name in a SPICE file, in their order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ngspice.SpiceError(f"can't read the netlist of {name}: {error}") from None
-    for line in re.sub(r"\n\+", " ", text).splitlines():
+    for line in ngspice.netlist_lines(path):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
             ports = []

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cdl, library
+from . import cdl, library, ngspice
 from . import rules as rule_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -422,15 +422,9 @@ def read_netlist(path):
     check, because it could sit on a storage net.
     """
     try:
-        text = Path(path).read_bytes().decode("utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise GuardError(f"can't read the netlist {path}: {error}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+        lines = ngspice.netlist_lines(path)
+    except ngspice.SpiceError as error:
+        raise GuardError(str(error)) from None
 
     name, devices = None, []
     for line in lines:

@@ -68,6 +68,21 @@ def run(folder, deck):
     return result.stdout
 
 
+def netlist_lines(path):
+    """Lines of a SPICE file with + continuations joined; an unreadable file is a SpiceError."""
+    try:
+        text = Path(path).read_bytes().decode("utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"can't read the netlist {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def figures(output, names):
     """Named figures printed as 'name = number'; a missing one is an error."""
     found = {}

@@ -170,3 +170,19 @@ def test_figure_printed_twice(second):
     else:
         with pytest.raises(ngspice.SpiceError, match="printed tz twice"):
             ngspice.figures(output, ["tz"])
+
+
+def test_netlist_lines_join_continuations(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A\n+ Z VDD VSS\nX0 Z A VSS VSS sg13_lv_nmos\n+ w=0.74u l=0.13u\n.ends\n")
+    assert ngspice.netlist_lines(path) == [
+        ".subckt cell A  Z VDD VSS", "X0 Z A VSS VSS sg13_lv_nmos  w=0.74u l=0.13u", ".ends"]
+
+
+def test_netlist_lines_unreadable_fail(tmp_path):
+    with pytest.raises(ngspice.SpiceError, match="can't read the netlist"):
+        ngspice.netlist_lines(tmp_path / "none.spice")
+    path = tmp_path / "latin.spice"
+    path.write_bytes(b"* \xff\n")
+    with pytest.raises(ngspice.SpiceError, match="can't read the netlist"):
+        ngspice.netlist_lines(path)
