@@ -54,13 +54,13 @@ Every device, network by network (W in um, all 0.13 um long)::
 
                VDD                          VDD
                 │                            │
-         X ──o| MPF 0.42             A ──o| MPRA 1.12
+         X ──o| MPF 0.60             A ──o| MPRA 1.12
                 │                            │ Y0
         N1 ─────┼──────────┐         B ──o| MPRB 1.12
                 │          │                 │
-         A ──| MNSA 0.74   X ──| MNF 0.30    N2 ─────┬───────────┐
+         A ──| MNSA 1.48   X ──| MNF 0.30    N2 ─────┬───────────┐
                 │ X1       │                 │           │
-         B ──| MNSB 0.74  VSS        A ──| MNRA 0.30   B ──| MNRB 0.30
+         B ──| MNSB 1.48  VSS        A ──| MNRA 0.30   B ──| MNRB 0.30
                 │                            │           │
                VSS                          VSS         VSS
 
@@ -68,9 +68,9 @@ Every device, network by network (W in um, all 0.13 um long)::
 
                VDD                          VDD
                 │                            │
-        N1 ──o| MPL1 0.74            N1 ──o| MPO 1.12
+        N1 ──o| MPL1 1.48            N1 ──o| MPO 1.12
                 │ W                          │
-        N2 ──o| MPL2 0.74             Z ─────┤
+        N2 ──o| MPL2 1.48             Z ─────┤
                 │                            │
          X ─────┼───────────┐        N1 ──| MNO 0.74
                 │           │                │
@@ -81,31 +81,36 @@ Every device, network by network (W in um, all 0.13 um long)::
 =================  ======  =====  ====  ======  =========
 Network            Device  Drain  Gate  Source  W/L (um)
 =================  ======  =====  ====  ======  =========
-set                MNSA    N1     A     X1      0.74/0.13
-set                MNSB    X1     B     VSS     0.74/0.13
+set                MNSA    N1     A     X1      1.48/0.13
+set                MNSB    X1     B     VSS     1.48/0.13
 reset              MPRA    Y0     A     VDD     1.12/0.13
 reset              MPRB    N2     B     Y0      1.12/0.13
 reset              MNRA    N2     A     VSS     0.30/0.13
 reset              MNRB    N2     B     VSS     0.30/0.13
 loop NOR           MNL1    X      N1    VSS     0.30/0.13
 loop NOR           MNL2    X      N2    VSS     0.30/0.13
-loop NOR           MPL1    W      N1    VDD     0.74/0.13
-loop NOR           MPL2    X      N2    W       0.74/0.13
+loop NOR           MPL1    W      N1    VDD     1.48/0.13
+loop NOR           MPL2    X      N2    W       1.48/0.13
 feedback inverter  MNF     N1     X     VSS     0.30/0.13
-feedback inverter  MPF     N1     X     VDD     0.42/0.13
+feedback inverter  MPF     N1     X     VDD     0.60/0.13
 output inverter    MNO     Z      N1    VSS     0.74/0.13
 output inverter    MPO     Z      N1    VDD     1.12/0.13
 =================  ======  =====  ====  ======  =========
 
 The paper's gate has 12 devices; ours has 14, the output inverter being the
-two more. The feedback PMOS is at minimum length, so that N1 recovers quickly
-after NULL, and the set stack is then sized to overpower it at sf 1.08 V,
--40 C and 125 C. The loop NOR's series PMOS is the widest that the band
-allows, because it alone holds X high and sets X's critical charge.
+two more. The sizes are those that the output-form study chose for this form
+(doc/reports/output_forms.rst). The feedback PMOS is at minimum length, so
+that N1 recovers quickly after NULL, and the set stack is then sized to
+overpower it at sf 1.08 V, -40 C and 125 C. The set devices and the loop
+NOR's series PMOS are 1.48 um, wider than their bands, so each is drawn as two
+0.74 um fingers. The wide loop PMOS holds X high and shortens the time from
+Z's DATA rise to X's latch, which is what the release bench measures.
 
 The price of the ordering is the NULL delay, which passes through N2, X, N1
-and the output inverter: 209 ps at tt and 327 ps at ss with 10 fF, against
-138 ps and 212 ps for the static gate (run of 2026-12-19, schematic netlists).
+and the output inverter: 227 ps at tt and 356 ps at ss with 10 fF on the
+schematic, and 281 ps and 452 ps extracted, against 138 ps and 212 ps for the
+static gate's schematic (runs of ``sizing/th22.py``'s data_delay of
+2026-12-20 on the schematic and on the netlist of ``make extract``).
 
 Static TH22
 -----------
@@ -228,17 +233,19 @@ shortest drift.
 ==========  ====  ====================  ======  ======  ========  ==========
 Gate        Node  Held state            C (fF)  I (pA)  Drift     step_ns
 ==========  ====  ====================  ======  ======  ========  ==========
-fc_th22_1   N1    Z low, B high         4.37    123     17.8 us   178000
-fc_th22_1   X     Z low, A or B high    2.36    379     3.1 us
+fc_th22_1   N1    Z low, B high         5.65    304     9.3 us    93000
+fc_th22_1   X     Z low, A or B high    3.20    759     2.1 us
 fcs_th22_1  N     Z high, B high        6.56    869     3.8 us    44000
 fcs_th22_1  Z     Z low, A high         3.75    436     4.3 us
 fcs_th23_1  N     Z high, C high        8.28    1080    3.8 us
 fcs_th23_1  Z     Z low, an input high  5.69    436     6.5 us    66000
 ==========  ====  ====================  ======  ======  ========  ==========
 
-For example, N1 of the proposed gate: 4.37 fF times 0.5 V over 123 pA is
-17.8 us, so the step is 178 us. The TH22
-figures come from the run ``python3 sizing/th22.py`` of 2026-12-19. The TH23
+For example, N1 of the proposed gate: 5.65 fF times 0.5 V over 304 pA is
+9.3 us, so the step is 93 us. The static TH22 figures come from the run
+``python3 sizing/th22.py`` of 2026-12-19, and the proposed TH22's from its
+run with ``--skip-sweeps --bench drift`` of 2026-12-20 at the resized
+schematic. The TH23
 figures come from the same drift measurement applied to ``cdl/fcs_th23_1.cdl``
 on 2026-12-20, which gave the TH22 rows again to the digit. Z's capacitance
 there agrees with a hand sum of its three on-state 0.63 um hold0 gates (about

@@ -33,7 +33,7 @@ sequence configuration                     not timed  not timed  6 min
 The whole of ``make test`` takes about 5 minutes on 2 cores, well inside the
 60 minutes. The characterisation grows with the cell count, at about 3 s of
 one core for each arc and corner, and is the step to watch as the library
-grows. The logic check with its long held-state steps (178 us for
+grows. The logic check with its long held-state steps (93 us for
 ``fc_th22_1``) takes under 20 s. The sequence configuration ran its logic
 check on every DATA/NULL sequence of the four threshold gates in 12 s on 8
 cores (2026-12-20, ``signoff run signoff/sequences.toml --only logic``).

@@ -5,9 +5,9 @@ Every flightcells cell sits on ``fc_site``, which is 0.48 um wide and 5.88 um
 high (14 Metal1 tracks of 0.42 um). Widths are whole sites. Rows flip as usual,
 so a row shares its VSS rail with the row below and its VDD rail with the row
 above. The site is in ``lef/fc_site.lef`` (CLASS CORE, SYMMETRY Y). All rule
-numbers below come from ``rules/sg13g2.toml``. The layout scripts add only a
-few diffusion lengths of their own (0.30 and 0.60 um in ``fc_th22_1``), which
-make room for routing and sit above every rule.
+numbers below come from ``rules/sg13g2.toml``. The layout scripts derive
+their few diffusion lengths from those rules and from the positions of the
+devices that they line up with.
 
 Rails, pins and tracks
 ----------------------
@@ -117,13 +117,13 @@ Areas
 
 Areas are width times height from the LEF, as the sign-off's ``area_um2``
 figures give them in the run ``signoff run signoff/flightcells.toml`` of
-2026-12-19 at commit ``95083ea`` (``fcs_th23_1`` from the LEF written by
-``make lef`` on 2026-12-20).
+2026-12-19 at commit ``95083ea`` (``fcs_th23_1`` and the resized ``fc_th22_1``
+from the LEF written by ``make lef`` on 2026-12-20).
 
 ==============  =====  ==========  ===========================
 Cell            Sites  Area (um2)  Against sg13g2_and2_1 (9.07)
 ==============  =====  ==========  ===========================
-fc_th22_1          13       36.69  4.05 times
+fc_th22_1          15       42.34  4.67 times
 fcs_th22_1         11       31.05  3.42 times
 fcs_th23_1         16       45.16  4.98 times
 fc_inv_1            4       11.29  1.24 times

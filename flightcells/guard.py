@@ -33,6 +33,9 @@ FLIPS = ("R0", "MY")
 FILLER = "fc_fill_1"
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
+# one 5 nm grid step on a 0.13 um gate, in um2
+GATE_AREA_SLACK = 0.0005
+
 # a label marks the shape under it, so it probes a square of this many
 # database units each side of its point
 PROBE = 1
@@ -355,6 +358,18 @@ def schematic_devices(subckt, net, names):
     return sorted(found)
 
 
+def parallel(devices):
+    """Devices of one type, length, gate and terminals as one, with their widths summed.
+
+    LVS merges parallel devices the same way, so a device drawn as fingers
+    matches its one schematic line.
+    """
+    widths = Counter()
+    for kind, w, l, gate, terminals in devices:
+        widths[(kind, l, gate, terminals)] += w
+    return sorted((kind, round(w, 3), l, gate, terminals) for (kind, l, gate, terminals), w in widths.items())
+
+
 def _describe(devices):
     parts = []
     for (kind, w, l, gate, terminals), count in sorted(Counter(devices).items()):
@@ -387,10 +402,10 @@ def storage_rules(place, layout, cell, names, subckt, limits):
     shapes, nets, drawn = storage_nets(layout, cell, names, limits)
     found, spacings = [], []
     for net in nets:
-        wanted = schematic_devices(subckt, net.name, names)
+        wanted = parallel(schematic_devices(subckt, net.name, names))
         if not wanted:
             raise GuardError(f"the CDL of {subckt.name} has no device with drain or source on {net.name}")
-        if drawn[net.name] != wanted:
+        if parallel(drawn[net.name]) != wanted:
             x, y = net.label
             found.append(Violation(place, "node.label", None, None, shapes.um(x), shapes.um(y),
                                    f"label {net.name} is on a net of {_describe(drawn[net.name])}, "
@@ -538,11 +553,15 @@ def _contents(place, shapes, subckt):
     for name, ring in (("ptap", shapes.ptap), ("ntap", shapes.ntap)):
         if ring.is_empty():
             raise GuardError(f"{place} has no {name} ring Activ")
-    drawn = Counter(_kind(shapes, db.Region(gate), "gate") for gate in shapes.gates.each())
-    wanted = Counter(MODELS.get(device.model, device.model) for device in subckt.devices.values())
-    if drawn != wanted:
-        raise GuardError(f"{place} draws {drawn['n']} NMOS and {drawn['p']} PMOS gates, "
-                         f"its CDL has {wanted['n']} and {wanted['p']}")
+    # Gate area by type, because a device may be drawn as several fingers
+    drawn, wanted = Counter(), Counter()
+    for gate in shapes.gates.each():
+        drawn[_kind(shapes, db.Region(gate), "gate")] += gate.area() * shapes.um(1) ** 2
+    for device in subckt.devices.values():
+        wanted[MODELS.get(device.model, device.model)] += device.w * device.l
+    if set(drawn) != set(wanted) or any(abs(drawn[kind] - wanted[kind]) > GATE_AREA_SLACK for kind in wanted):
+        raise GuardError(f"{place} draws {drawn['n']:.4f} um2 of NMOS and {drawn['p']:.4f} um2 of PMOS gate, "
+                         f"its CDL has {wanted['n']:.4f} and {wanted['p']:.4f}")
 
 
 class Library:

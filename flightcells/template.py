@@ -282,6 +282,27 @@ def gate(device, **options):
     return Gate(device.gate, device.w, l=device.l, name=device.name, **options)
 
 
+def fingers(template, kind, device, **options):
+    """A device as the fewest equal gates that fit its band, named DEVICE.1, DEVICE.2 and so on.
+
+    A device that fits keeps its own name. The finger width must fall on the
+    manufacturing grid, because LVS merges the fingers back to the schematic's width.
+    """
+    if kind == "n":
+        band = template.rules["nmos_width"]
+    elif kind == "p":
+        band = snap(template.pmos_top - template.pmos_bottom)
+    else:
+        raise RuleError(f"device {device.name}: band kind {kind!r} is neither n nor p")
+    count = math.ceil(round(device.w / band, 6))
+    if count == 1:
+        return [gate(device, **options)]
+    width = snap(device.w / count)
+    if abs(width * count - device.w) > 1e-6:
+        raise RuleError(f"device {device.name}: {device.w} um does not split into {count} fingers on the grid")
+    return [Gate(device.gate, width, l=device.l, name=f"{device.name}.{k}", **options) for k in range(1, count + 1)]
+
+
 class Strip:
     """One chain of devices of one type, sharing diffusion between gates."""
 

@@ -285,7 +285,7 @@ def contention(gate, changes, corner, load, folder, x_level=0.5):
                     f".meas tran tz when v(z)={0.9 * vdd} rise=1"]
         names = ["tlast", "tz"]
         if has_x:
-            analysis.append(f".meas tran tx when v(x)={x_level * vdd} rise=1")
+            analysis.append(f".meas tran tx when v(x)={x_level * vdd:.4g} rise=1")
             names.append("tx")
         text = deck(f"{gate} th22 contention", corner, body, analysis)
         output = ngspice.run(folder / f"last_{last}", text)

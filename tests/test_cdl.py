@@ -3,19 +3,25 @@ from pathlib import Path
 import pytest
 
 from flightcells import cdl, library
+from flightcells.template import Template, fingers
 
 CASES = Path(__file__).parent / "cases" / "cdl"
 
 
 @pytest.mark.parametrize("cell", [c for c in library.CELLS if c.kind in ("threshold", "inverter")],
                          ids=lambda c: c.name)
-def test_library_schematics_read(cell):
+def test_library_schematics_read(cell, table_rules):
     ports, devices = cdl.subckt(cdl.ROOT / "cdl" / f"{cell.name}.cdl", cell.name)
     assert ports == list(cell.ports)
     assert devices
+    template = Template(table_rules)
     for device in devices.values():
         assert device.model in ("sg13_lv_nmos", "sg13_lv_pmos")
-        assert 0.15 <= device.w <= 1.12 and device.l >= 0.13
+        assert device.w >= 0.15 and device.l >= 0.13
+
+        # a device wider than its band splits into equal fingers on the grid
+        kind = "n" if device.model == "sg13_lv_nmos" else "p"
+        assert sum(gate.w for gate in fingers(template, kind, device)) == pytest.approx(device.w)
 
 
 @pytest.mark.parametrize("cell", library.CELLS, ids=lambda c: c.name)

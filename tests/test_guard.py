@@ -533,3 +533,44 @@ def test_command_line_fails_with_violations(tmp_path, built, capsys):
     assert code == 1
     assert out.splitlines()[-1] == "violations = 2"
     assert sum(line.startswith("VIOLATION fc_th22_1: node.label") for line in out.splitlines()) == 2
+
+
+# fingers
+
+PROBE_CDL = """.SUBCKT probe A B VSS
+*.PININFO A:I B:I VSS:B
+{devices}.ENDS
+"""
+
+
+def write_probe_cdl(folder, devices):
+    (folder / "probe.cdl").write_text(PROBE_CDL.format(devices="".join(line + "\n" for line in devices)))
+
+
+# The drawn A device against two schematic fingers of 0.37 um matches, as LVS
+# would merge them. A B device 5 nm wider or narrower than drawn is 0.00065 um2
+# of gate off, just past the slack.
+@pytest.mark.parametrize("devices, clean", [
+    (["MNA1 N1 A VSS VSS sg13_lv_nmos w=0.37u l=0.13u", "MNA2 N1 A VSS VSS sg13_lv_nmos w=0.37u l=0.13u",
+      "MNB X B VSS VSS sg13_lv_nmos w=0.74u l=0.13u"], True),
+    (["MNA N1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "MNB X B VSS VSS sg13_lv_nmos w=0.74u l=0.13u",
+      "MNC Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u"], False),
+    (["MNA N1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "MNB X B VSS VSS sg13_lv_nmos w=0.745u l=0.13u"], False),
+    (["MNA N1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "MNB X B VSS VSS sg13_lv_nmos w=0.735u l=0.13u"], False),
+    (["MNA N1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "MPB X B VSS VSS sg13_lv_pmos w=0.74u l=0.13u"], False),
+])
+def test_gate_area_against_cdl(tmp_path, table_rules, devices, clean):
+    draw_probe(tmp_path / "probe.gds", table_rules)
+    write_probe_cdl(tmp_path, devices)
+    report = check_probe(tmp_path / "probe.gds", table_rules, cdl_folder=tmp_path)
+    assert (not report.errors) == clean, report.errors
+    if not clean:
+        assert "um2 of NMOS" in report.errors[0]
+
+
+def test_parallel_devices_merge():
+    finger = ("n", 0.37, 0.13, "", ("", "N1"))
+    other_gate = ("n", 0.37, 0.13, "X", ("", "N1"))
+    assert guard.parallel([finger, finger]) == [("n", 0.74, 0.13, "", ("", "N1"))]
+    assert guard.parallel([finger, other_gate]) == guard.parallel([other_gate, finger]) == [finger, other_gate]
+    assert guard.parallel([]) == []

@@ -103,7 +103,7 @@ def test_area_from_the_lef_size():
 
 def test_areas_of_the_committed_lef():
     found = liberty.areas(ROOT / "lef" / "flightcells.lef")
-    assert found["fc_th22_1"] == pytest.approx(6.24 * 5.88)
+    assert found["fc_th22_1"] == pytest.approx(7.20 * 5.88)
     assert set(found) >= {cell.name for cell in library.CELLS}
 
 

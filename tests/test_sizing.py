@@ -48,7 +48,7 @@ def test_drawn_gates_read_cdl():
 
 
 def test_instances_carry_junctions():
-    line = next(line for line in sizing.gate_netlist("proposed") if line.startswith("XMPF "))
+    line = next(line for line in sizing.gate_netlist("proposed", {"MPF": 0.42}) if line.startswith("XMPF "))
     assert line.split()[5:] == ["sg13_lv_pmos", "w=0.42u", "l=0.13u", "ng=1", "ad=1.428e-13",
                                 "as=1.428e-13", "pd=1.52e-06", "ps=1.52e-06", "m=1"]
 

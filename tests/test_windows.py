@@ -322,10 +322,13 @@ def test_fc_th22_1_holds_a_turnaround_at_the_crossing(th22_table):
     assert found.kind == "found" and found.value < 0 and found.passes
 
 
+# The window of the resized gate lies between about -3 and +6 ps at this
+# resolution, so the gate fails at the crossing without a failing offset at or
+# after it.
 def test_fc_th22_1_fails_a_release_at_the_crossing(th22_table):
     found = th22_table[("release", "tt", 0.001)]
     assert isinstance(found, windows.Window), found
-    assert found.kind == "found" and found.bound >= 0 and not found.passes
+    assert found.kind == "found" and found.value > 0 and not found.passes
 
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}

@@ -150,8 +150,8 @@ module fc_th22_1 (A, B, Z);
     fc_th22_udp gate (Z, A, B);
 
     specify
-        (A => Z) = (0.2706, 0.3362);
-        (B => Z) = (0.2643, 0.3340);
+        (A => Z) = (0.2259, 0.3559);
+        (B => Z) = (0.2196, 0.3560);
     endspecify
 endmodule
 `endcelldefine

@@ -1,39 +1,54 @@
 """fc_th22_1 (proposed topology) and fcs_th22_1 (static topology)."""
 
 from .. import cdl
-from ..template import (Node, Strip, crossunder, gate, horizontal, new_cell, rail_drop, snap,
+from ..rules import RuleError
+from ..template import (Node, Strip, crossunder, fingers, gate, horizontal, new_cell, rail_drop, snap,
                         storage_spacing, vertical)
 
 
 def fc_th22_1(rules):
-    """Both bands put the inputs left, then N1, the loop node X and Z.
+    """Both set devices and both loop NOR PMOS are drawn as two fingers.
 
-    Columns cross the rings in the order A, N2, B, N1, X, Z. N2 reaches its
-    loop NOR gate in poly under the channel (NMOS side) and along the band
-    track (PMOS side). X reaches its feedback gate along the NMOS band track.
+    NMOS, left to right: MNF with its own N1 drain, the set fingers (B x1 A
+    N1 A x1 B), the reset pair, the loop NOR and the output. PMOS: MPF, the
+    reset pair, then the loop NOR fingers round X and the output. Every column
+    runs straight across the rings except Z. MNF and MPF share one X column,
+    which reaches the X drains in poly under the channel. The PMOS node
+    lengths are set so that each PMOS column lands above its NMOS one.
     """
     canvas, template = new_cell(rules, "fc_th22_1")
     devices = cdl.devices("fc_th22_1")
     shift = template.pad_shift
     start = template.inset
+    set_a = fingers(template, "n", devices["MNSA"], bar="A")
+    set_b = fingers(template, "n", devices["MNSB"], row=2, bar="B")
+    loop_1 = fingers(template, "p", devices["MPL1"], row=2, bar="N1")
+    loop_2 = fingers(template, "p", devices["MPL2"], bar="N2")
+    if len(set_a) != 2 or len(set_b) != 2 or len(loop_1) != 2 or len(loop_2) != 2:
+        raise RuleError("fc_th22_1 is drawn for two fingers of each set and loop NOR PMOS device")
 
     # NMOS band
-    # The pads and the bar contact next to the N1 and X drains move away from
-    # the drain columns. Node x1 is long enough for the MNSA line to clear the
-    # B bar in row 1.
+    # The set fingers share N1 between their A gates and keep x1 on both
+    # outer sides, joined on Metal1 below N1's contact. MNF's N1 drain
+    # joins N1 along the band track. The VSS node before MNL1 keeps the B
+    # and N1 bars Gat.b apart.
+    before_loop = snap(rules["Gat.b"] + template.pad_size + shift - (devices["MNRB"].l + devices["MNL1"].l) / 2)
     nmos = Strip(template, "n", start, [
-        Node("VSS", 1),
-        gate(devices["MNRA"], row=2, bar="A"),
-        Node("N2", 1),
-        gate(devices["MNRB"], bar="B"),
-        Node("VSS", 1),
-        gate(devices["MNSB"], bar="B"),
-        Node("x1", length=0.30),
-        gate(devices["MNSA"], row=2, bar="A"),
         Node("N1", 1, side="inner"),
         gate(devices["MNF"], pad=shift),
-        # sets the N1 to X drain spacing to node.spacing
-        Node("VSS", 1, length=rules["node.spacing"] - devices["MNF"].l - devices["MNL1"].l),
+        Node("VSS", 1),
+        set_b[0],
+        Node("x1", 1),
+        set_a[0],
+        Node("N1", 1, side="inner"),
+        set_a[1],
+        Node("x1", 1),
+        set_b[1],
+        Node("VSS", 1),
+        gate(devices["MNRA"], pad=-shift),
+        Node("N2", 1),
+        gate(devices["MNRB"], row=2, bar="B"),
+        Node("VSS", 1, length=before_loop),
         gate(devices["MNL1"], row=2, bar="N1"),
         Node("X", 1, side="inner"),
         gate(devices["MNL2"], pad=shift),
@@ -41,39 +56,48 @@ def fc_th22_1(rules):
         gate(devices["MNO"], row=2, bar="N1"),
         Node("Z", 2, side="inner"),
     ], bars={"A": 0.0, "B": 0.0, "N1": 0.0})
-    nmos.bars.update({"B": nmos.between("MNRB", "MNSB").x, "N1": snap(nmos.gate("MNL1").x - shift)})
+    a_x = snap(nmos.gate("MNSA.2").x + shift)
+    nmos.bars.update({"A": a_x, "N1": snap(nmos.gate("MNL1").x - shift)})
 
-    # PMOS reset pair
-    # The A and B pads move outwards, away from the N2 column that runs up
-    # between them over y0. Node y0 is long enough for that column to pass.
-    reset = Strip(template, "p", start, [
-        Node("VDD", 1),
-        gate(devices["MPRA"], pad=-shift),
-        Node("y0", length=0.60),
-        gate(devices["MPRB"], pad=shift),
-        Node("N2", 1),
-    ])
+    # PMOS band
+    # The VDD node after MPF is long enough to put MPRA above the A column,
+    # and the loop strip starts where its X drain lands above the NMOS one.
+    def reset_strip(length):
+        return Strip(template, "p", start, [
+            Node("N1", 1, side="inner"),
+            gate(devices["MPF"], pad=shift),
+            Node("VDD", 1, length=length),
+            gate(devices["MPRA"]),
+            Node("y0", length=template.pad_node),
+            gate(devices["MPRB"]),
+            Node("N2", 1),
+        ])
 
-    # PMOS loop and output
-    # The X and N2 pads move away from the N1 and X drain columns, and node w
-    # is pad_node long because the MPL1 line passes the moved N2 pad.
-    loop = Strip(template, "p", snap(reset.right + rules["Act.b"]), [
-        Node("N1", 1, side="inner"),
-        gate(devices["MPF"], pad=shift),
-        Node("VDD", 1),
-        gate(devices["MPL1"], row=2, bar="N1"),
-        Node("w", length=template.pad_node),
-        gate(devices["MPL2"], pad=-shift),
-        Node("X", 1, side="inner"),
-    ], bars={"N1": None})
-    out = Strip(template, "p", snap(loop.right + rules["Act.b"]), [
-        Node("VDD", 1),
-        gate(devices["MPO"], row=2, bar="N1"),
-        Node("Z", 1, side="inner"),
-    ], bars={"N1": None})
+    def loop_strip(x0):
+        return Strip(template, "p", x0, [
+            Node("VDD", 1),
+            loop_1[0],
+            Node("w", 1),
+            loop_2[0],
+            Node("X", 1, side="inner"),
+            loop_2[1],
+            Node("w", 1),
+            loop_1[1],
+            Node("VDD", 1),
+            gate(devices["MPO"], row=2, bar="N1"),
+            Node("Z", 1, side="inner"),
+        ], bars={"N1": nmos.bars["N1"], "N2": 0.0})
 
-    strips = (nmos, reset, loop, out)
-    nmos.bars["A"] = reset.gate("MPRA").pad_x
+    trial = reset_strip(0.0)
+    reset = reset_strip(snap(trial.node("VDD").right - trial.node("VDD").left + a_x - trial.gate("MPRA").x))
+    trial = loop_strip(0.0)
+    loop = loop_strip(snap(nmos.node("X").x - trial.node("X").x))
+    if loop.left < reset.right + rules["Act.b"] - 1e-9:
+        raise RuleError("fc_th22_1: the PMOS loop strip overlaps the reset strip")
+    loop.bars["N2"] = snap(loop.gate("MPL2.2").x + shift)
+    nmos.bars["B"] = reset.gate("MPRB").pad_x
+
+    strips = (nmos, reset, loop)
     storage_spacing(rules, strips, ("N1", "X"))
     sites = template.sites_for(*strips)
     for strip in strips:
@@ -82,67 +106,58 @@ def fc_th22_1(rules):
             if node.net in ("VSS", "VDD"):
                 rail_drop(canvas, template, node, strip.kind)
 
-    nmos_drain = {net: nmos.node(net) for net in ("N2", "N1", "X", "Z")}
-    pmos_drain = {"N2": reset.node("N2"), "N1": loop.node("N1"), "X": loop.node("X"), "Z": out.node("Z")}
     nmos_track, pmos_track = template.nmos_track, template.pmos_track
     nmos_row1, nmos_row2 = template.nmos_pads
     pmos_row1, pmos_row2 = template.pmos_pads
-
-    # PMOS N1 bar under the keeper to the N1 drain
     half = template.pad_size / 2
-    n1_drain = pmos_drain["N1"]
-    canvas.box("GatPoly", n1_drain.x - half, pmos_row2 - half, out.gate("MPO").pad_x + half, pmos_row2 + half)
+
+    # in-band joins
+    x1a, x1b = nmos.between("MNSB.1", "MNSA.1"), nmos.between("MNSA.2", "MNSB.2")
+    horizontal(canvas, "x1", x1a.cuts[0], x1a.x, x1b.x)
+    n1_inner, n1_outer = nmos.between("MNSA.1", "MNSA.2"), nmos.nodes[0]
+    horizontal(canvas, "N1", nmos_track, n1_outer.x, n1_inner.x)
+    horizontal(canvas, "A", nmos_row1, a_x, nmos.gate("MNRA").pad_x)
+    w_nodes = [node for node in loop.nodes if node.net == "w"]
+    horizontal(canvas, "w", w_nodes[0].cuts[0], w_nodes[0].x, w_nodes[-1].x)
+
+    # PMOS N1 bar carried on under the reset pair to the N1 drain
+    n1_drain = reset.node("N1")
+    canvas.box("GatPoly", n1_drain.x - half, pmos_row2 - half, loop.gate("MPL1.1").pad_x + half, pmos_row2 + half)
     canvas.contact(n1_drain.x, pmos_row2)
-    canvas.box("GatPoly", n1_drain.x - half, pmos_row2 - half, n1_drain.x + half, pmos_row2 + half)
 
-    # X drain to the keeper gate along the NMOS track
-    keeper = nmos.gate("MNF")
-    x_drain = nmos_drain["X"]
-    vertical(canvas, "X", keeper.pad_x, nmos_track, keeper.pad_y)
-    horizontal(canvas, "X", nmos_track, keeper.pad_x, x_drain.x)
-    vertical(canvas, "X", x_drain.x, x_drain.metal[0], nmos_track)
-
-    # N2 from the reset drain to the loop NOR gate along the PMOS track
-    n2_drain = pmos_drain["N2"]
-    n2_loop = loop.gate("MPL2")
-    n2_top = reset.node("y0").x
+    # N2 from the reset drain to the loop NOR bar along the PMOS track
+    n2_drain = reset.node("N2")
+    n2_pad = loop.bars["N2"]
     vertical(canvas, "N2", n2_drain.x, pmos_track, n2_drain.metal[1])
-    horizontal(canvas, "N2", pmos_track, n2_top, n2_loop.pad_x)
-    vertical(canvas, "N2", n2_loop.pad_x, n2_loop.pad_y, pmos_track)
+    horizontal(canvas, "N2", pmos_track, n2_drain.x, n2_pad)
+    vertical(canvas, "N2", n2_pad, pmos_row1, pmos_track)
 
     # columns across the rings
-    # Columns cross the rings in the same order in both bands. Nets that move
-    # left jog lower the further left they lie.
     low, middle, high = template.channel
+    nmos_n2 = nmos.node("N2")
     columns = [
-        ("A", nmos.bars["A"], nmos_row2, reset.gate("MPRA").pad_x, pmos_row1, middle),
-        ("N2", nmos_drain["N2"].x, nmos_drain["N2"].metal[0], n2_top, pmos_track, low),
-        ("B", nmos.bars["B"], nmos_row1, reset.gate("MPRB").pad_x, pmos_row1, middle),
-        ("N1", nmos_drain["N1"].x, nmos_drain["N1"].metal[0], n1_drain.x, n1_drain.metal[1], high),
-        ("X", x_drain.x, nmos_track, pmos_drain["X"].x, pmos_drain["X"].metal[1], middle),
-        ("Z", nmos_drain["Z"].x, nmos_drain["Z"].metal[0], pmos_drain["Z"].x, pmos_drain["Z"].metal[1], high),
+        ("N1", n1_outer.x, n1_outer.metal[0], n1_drain.x, n1_drain.metal[1], middle),
+        ("X", nmos.gate("MNF").pad_x, nmos_row1, reset.gate("MPF").pad_x, pmos_row1, middle),
+        ("A", a_x, nmos_row1, reset.gate("MPRA").pad_x, pmos_row1, middle),
+        ("B", nmos.bars["B"], nmos_row2, reset.gate("MPRB").pad_x, pmos_row1, middle),
+        ("N2", nmos_n2.x, nmos_n2.metal[0], nmos_n2.x, pmos_track, middle),
+        ("N1", nmos.bars["N1"], nmos_row2, loop.bars["N1"], pmos_row2, middle),
+        ("X", nmos.node("X").x, nmos.node("X").metal[0], loop.node("X").x, loop.node("X").metal[1], middle),
+        ("N2", nmos.gate("MNL2").pad_x, nmos_row1, n2_pad, pmos_row1, middle),
+        ("Z", nmos.node("Z").x, nmos.node("Z").metal[0], loop.node("Z").x, loop.node("Z").metal[1], high),
     ]
     for net, bottom_x, bottom_y, top_x, top_y, jog in columns:
         vertical(canvas, net, bottom_x, bottom_y, jog)
         horizontal(canvas, net, jog, bottom_x, top_x)
         vertical(canvas, net, top_x, jog, top_y)
 
-    # NMOS loop NOR gate to the N2 column, in poly under the channel
-    n2_gate = nmos.gate("MNL2")
-    crossunder(canvas, template, "N2", n2_top, n2_gate.pad_x)
-    vertical(canvas, "N2", n2_gate.pad_x, n2_gate.pad_y, template.cross)
-
-    # N1 drain to the NMOS N1 bar, X drain to the PMOS keeper gate in row 2
-    vertical(canvas, "N1", nmos.bars["N1"], nmos_row2, low)
-    horizontal(canvas, "N1", low, nmos_drain["N1"].x, nmos.bars["N1"])
-    keeper_p = loop.gate("MPF")
-    vertical(canvas, "X", keeper_p.pad_x, pmos_row2, keeper_p.pad_y)
-    horizontal(canvas, "X", pmos_row2, keeper_p.pad_x, pmos_drain["X"].x)
+    # the keeper gates' column to the X drains, in poly under the channel
+    crossunder(canvas, template, "X", nmos.gate("MNF").pad_x, nmos.node("X").x)
 
     template.frame(canvas, sites)
     template.place_islands(canvas, sites)
-    canvas.label("TEXT", "N1", nmos_drain["N1"].x, nmos_drain["N1"].cuts[0])
-    canvas.label("TEXT", "X", x_drain.x, x_drain.cuts[0])
+    canvas.label("TEXT", "N1", n1_inner.x, n1_inner.cuts[0])
+    canvas.label("TEXT", "X", nmos.node("X").x, nmos.node("X").cuts[0])
     template.pins(canvas, ["A", "B", "Z"], sites)
     canvas.port("VDD", template.track_x(0), template.height)
     canvas.port("VSS", template.track_x(0), 0)
