@@ -1,6 +1,12 @@
 TH22 sizing
 ===========
 
+This report gives the first sizing of both gates. The proposed gate was resized
+afterwards by the output-form study (doc/reports/output_forms.rst): its set
+stack and loop NOR PMOS are now 1.48 um and its feedback PMOS 0.60 um, so the
+proposed gate's figures below are those of the earlier sizes, and a rerun of
+the sweeps now starts from the new ones. The static gate is unchanged.
+
 Both TH22 gates were sized by ngspice sweeps of their schematic netlists with
 the kit's sg13_lv_nmos and sg13_lv_pmos models. Junction areas and perimeters
 follow the kit's schematic form (AD = W x 0.34 um). Every figure in this report

@@ -1,26 +1,27 @@
 * fcbuffered_th22_1: TH22, proposed topology with Z buffered from X, not drawn, kept for the output-form study
-* The loop is that of fc_th22_1, and two inverters take Z from X.
+* The loop is wired as in fc_th22_1, and two inverters take Z from X.
+* Sizes are those that sizing/forms.py chose for the shortest cycle within the benches.
 .SUBCKT fcbuffered_th22_1 A B Z VDD VSS
 *.PININFO A:I B:I Z:O VDD:B VSS:B
 * set network
-MNSA N1 A X1 VSS sg13_lv_nmos w=0.74u l=0.13u
-MNSB X1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MNSA N1 A X1 VSS sg13_lv_nmos w=1.48u l=0.13u
+MNSB X1 B VSS VSS sg13_lv_nmos w=1.48u l=0.13u
 * reset network, N2 = NOR(A, B)
 MPRA Y0 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 MPRB N2 B Y0 VDD sg13_lv_pmos w=1.12u l=0.13u
 MNRA N2 A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MNRB N2 B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * loop NOR of N1 and N2
-MNL1 X N1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MNL2 X N2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MPL1 W N1 VDD VDD sg13_lv_pmos w=0.74u l=0.13u
-MPL2 X N2 W VDD sg13_lv_pmos w=0.74u l=0.13u
+MNL1 X N1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MNL2 X N2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MPL1 W N1 VDD VDD sg13_lv_pmos w=1.48u l=0.13u
+MPL2 X N2 W VDD sg13_lv_pmos w=1.48u l=0.13u
 * feedback inverter
 MNF N1 X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MPF N1 X VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MPF N1 X VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 * buffer inverter
-MNB ZB X VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MPB ZB X VDD VDD sg13_lv_pmos w=0.74u l=0.13u
+MNB ZB X VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MPB ZB X VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 * output inverter, drive 1
 MNO Z ZB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MPO Z ZB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
