@@ -292,13 +292,19 @@ architecture) is covered as follows.
 No.    Finding                                         Covered by
 =====  ==============================================  ==============================================
 RA1    The release bench fails the built proposed      Now: the release cases above, listed in
-       TH22.                                           ``signoff/pending``. Later: the release window
-                                                       bench of the output-form study.
-RA2    The proposed gate is slower than the static     Later: the output-form study, which sizes four
-       one.                                            forms and states plainly if none beats static.
-RA3    X can be the weakest node.                      Now: the sizing report's critical charges
-                                                       (schematic). Later: the output-form study keeps
-                                                       the weakest node at or above the static twin's.
+       TH22.                                           ``signoff/pending``, and the release window of
+                                                       the output-form study (``sizing/forms.py``,
+                                                       2026-12-20): the resized gate passes on its
+                                                       schematic (0 ps at sf -40 C) and still fails
+                                                       extracted (+2 to +14 ps at 1 fF), listed.
+RA2    The proposed gate is slower than the static     Now: the output-form study of 2026-12-20. No
+       one.                                            form beats static (chosen 333/520 ps against
+                                                       261/403 ps at tt/ss, schematic), stated as a
+                                                       finding in the report.
+RA3    X can be the weakest node.                      Now: the output-form study keeps the weakest
+                                                       node at or above the static twin's: X held low
+                                                       takes 21.6 fC at tt against 13.3 fC for the
+                                                       static N (schematic, 2026-12-20).
 RA4    A full-cycle energy integral cannot see a       Later: the characteriser's energy cross-check
        swapped edge.                                   integrates the DATA and NULL windows apart, at
                                                        the least and greatest load (pending row).

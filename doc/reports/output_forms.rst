@@ -383,3 +383,38 @@ turnaround bench. The static gate with the same 1.48 um set stack cycles in
 244 and 375 ps. This is a finding of the study and is not met: the
 specification expects the proposed gate to cycle faster than the static one,
 and none of the four forms does so at any size that was tried.
+
+Extracted confirmation
+----------------------
+
+``fc_th22_1`` was redrawn at the chosen sizes, with the set devices and the
+loop NOR's PMOS as two 0.74 um fingers each (15 sites, 42.34 um2, against 13
+sites before). Its netlist from ``make extract`` was run through the same
+window benches (``flightcells.windows.table``, 10 bisection steps) and
+through ``sizing/th22.py``'s delay bench, on 2026-12-20.
+
+================  =================  =================  =================
+Figure            Schematic          Extracted          Extracted, before
+                                                        the resize
+================  =================  =================  =================
+Turnaround 1 fF   -91 (tt),          -110 (tt),         -116 (tt)
+                  -144 (ss)          -179 (ss)
+Release 1 fF      -2 (tt), 0 (sf     +7.8 (tt), +9.8    +17.6 (tt), +33.2
+                  -40 C)             (ss), +2.0 (fs),   (sf -40 C)
+                                     +13.7 (sf -40 C),
+                                     +7.8 (sf 125 C)
+Release 300 fF    -840 or less       -838 (tt) or less  -840 (tt)
+DATA / NULL, tt   106 / 227          120 / 281          157 / 262
+DATA / NULL, ss   165 / 356          198 / 452          268 / 420
+================  =================  =================  =================
+
+Windows and delays are in ps, 10 fF on Z for the delays. The extracted gate
+passes the turnaround bench everywhere, but fails the release bench at 1 fF
+at every corner, by less than before the resize. The wiring of X costs most
+of the margin: X crosses the whole cell from the feedback inverter at its
+left end (2.67 fF, 1.07 fF of it to N1), and with that capacitance taken out
+of the extracted netlist the release window at tt and at sf -40 C is -7.8 ps
+and the tt cycle falls from 402 to 319 ps. A drawing with the feedback
+inverter beside the X drain is the next step, and the miss is listed in
+``signoff/pending`` with its windows. By the rule, the buffered NOR is the
+form to try if that drawing still fails the release bench.
