@@ -7,25 +7,34 @@ module sampler (
     in1_f,
     in2_t,
     in2_f,
+    in3_t,
+    in3_f,
     ki0_t,
     ki0_f,
     ki1_t,
     ki1_f,
     ki2_t,
     ki2_f,
+    ki3_t,
+    ki3_f,
     out0_t,
     out0_f,
     out1_t,
     out1_f,
     out2_t,
     out2_f,
+    out3_t,
+    out3_f,
     ko0_t,
     ko0_f,
     ko1_t,
     ko1_f,
     ko2_t,
     ko2_f,
-    fcs_th23_1_z
+    ko3_t,
+    ko3_f,
+    fcs_th23_1_z,
+    fcs_th34w2_1_z
 );
     input in0_t;
     input in0_f;
@@ -33,25 +42,34 @@ module sampler (
     input in1_f;
     input in2_t;
     input in2_f;
+    input in3_t;
+    input in3_f;
     input ki0_t;
     input ki0_f;
     input ki1_t;
     input ki1_f;
     input ki2_t;
     input ki2_f;
+    input ki3_t;
+    input ki3_f;
     output out0_t;
     output out0_f;
     output out1_t;
     output out1_f;
     output out2_t;
     output out2_f;
+    output out3_t;
+    output out3_f;
     output ko0_t;
     output ko0_f;
     output ko1_t;
     output ko1_f;
     output ko2_t;
     output ko2_f;
+    output ko3_t;
+    output ko3_f;
     output fcs_th23_1_z;
+    output fcs_th34w2_1_z;
 
     wire k2_0_f;
     wire k2_0_t;
@@ -59,12 +77,16 @@ module sampler (
     wire k2_1_t;
     wire k2_2_f;
     wire k2_2_t;
+    wire k2_3_f;
+    wire k2_3_t;
     wire q1_0_f;
     wire q1_0_t;
     wire q1_1_f;
     wire q1_1_t;
     wire q1_2_f;
     wire q1_2_t;
+    wire q1_3_f;
+    wire q1_3_t;
 
     fc_th22_1 reg1_0_t (.A(in0_t), .B(k2_0_t), .Z(q1_0_t));
     fc_inv_1 ack1_0_t (.A(q1_0_t), .Z(ko0_t));
@@ -78,6 +100,10 @@ module sampler (
     fc_inv_1 ack1_2_t (.A(q1_2_t), .Z(ko2_t));
     fc_th22_1 reg1_2_f (.A(in2_f), .B(k2_2_f), .Z(q1_2_f));
     fc_inv_1 ack1_2_f (.A(q1_2_f), .Z(ko2_f));
+    fc_th22_1 reg1_3_t (.A(in3_t), .B(k2_3_t), .Z(q1_3_t));
+    fc_inv_1 ack1_3_t (.A(q1_3_t), .Z(ko3_t));
+    fc_th22_1 reg1_3_f (.A(in3_f), .B(k2_3_f), .Z(q1_3_f));
+    fc_inv_1 ack1_3_f (.A(q1_3_f), .Z(ko3_f));
     fcs_th22_1 reg2_0_t (.A(q1_0_t), .B(ki0_t), .Z(out0_t));
     fc_inv_1 ack2_0_t (.A(out0_t), .Z(k2_0_t));
     fcs_th22_1 reg2_0_f (.A(q1_0_f), .B(ki0_f), .Z(out0_f));
@@ -90,6 +116,11 @@ module sampler (
     fc_inv_1 ack2_2_t (.A(out2_t), .Z(k2_2_t));
     fcs_th22_1 reg2_2_f (.A(q1_2_f), .B(ki2_f), .Z(out2_f));
     fc_inv_1 ack2_2_f (.A(out2_f), .Z(k2_2_f));
+    fcs_th22_1 reg2_3_t (.A(q1_3_t), .B(ki3_t), .Z(out3_t));
+    fc_inv_1 ack2_3_t (.A(out3_t), .Z(k2_3_t));
+    fcs_th22_1 reg2_3_f (.A(q1_3_f), .B(ki3_f), .Z(out3_f));
+    fc_inv_1 ack2_3_f (.A(out3_f), .Z(k2_3_f));
     fcs_th23_1 sample_fcs_th23_1 (.A(q1_0_f), .B(q1_1_f), .C(q1_2_f), .Z(fcs_th23_1_z));
+    fcs_th34w2_1 sample_fcs_th34w2_1 (.A(q1_0_f), .B(q1_1_f), .C(q1_2_f), .D(q1_3_f), .Z(fcs_th34w2_1_z));
 
 endmodule

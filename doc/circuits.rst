@@ -207,6 +207,19 @@ hold0       MPH1A-MPH1B-MPH1Z,         Z low, two inputs low   0.63
 output      MNO, MPO                   inverter of N           0.74, 1.12
 ==========  =========================  ======================  =========
 
+Static TH34w2
+-------------
+
+``fcs_th34w2_1`` (Z rises on AB + AC + AD + BCD, A counted twice) follows the
+same form. Set is four series chains (AB, AC, AD and BCD) at 0.74 um, reset
+the four-deep PMOS stack at 1.12 um, hold1 one input and Z pair per input at
+0.30 um, and hold0 one chain for each product of the complement (!A!B, !A!C,
+!A!D and !B!C!D), each with its own Z device, 0.63 um three deep and 0.84 um
+four deep. Sharing the A device in set or a Z device in hold0 would put four
+or five devices on one inner node, which a strip cannot hold. The gate has 36
+devices and the cell is 22 sites wide (62.09 um2). The four-deep reset stack
+makes its NULL slow (480 to 541 ps at tt with 23.4 fF).
+
 Inverter
 --------
 
@@ -230,24 +243,26 @@ with the node held by a source and the keeper cut, C from the imaginary part
 of the small-signal current at 100 MHz. Each row is the held state with the
 shortest drift.
 
-==========  ====  ====================  ======  ======  ========  ==========
-Gate        Node  Held state            C (fF)  I (pA)  Drift     step_ns
-==========  ====  ====================  ======  ======  ========  ==========
-fc_th22_1   N1    Z low, B high         5.65    304     9.3 us    93000
-fc_th22_1   X     Z low, A or B high    3.20    759     2.1 us
-fcs_th22_1  N     Z high, B high        6.56    869     3.8 us    44000
-fcs_th22_1  Z     Z low, A high         3.75    436     4.3 us
-fcs_th23_1  N     Z high, C high        8.28    1080    3.8 us
-fcs_th23_1  Z     Z low, an input high  5.69    436     6.5 us    66000
-==========  ====  ====================  ======  ======  ========  ==========
+============  ====  ====================  ======  ======  ========  ==========
+Gate          Node  Held state            C (fF)  I (pA)  Drift     step_ns
+============  ====  ====================  ======  ======  ========  ==========
+fc_th22_1     N1    Z low, B high         5.65    304     9.3 us    93000
+fc_th22_1     X     Z low, A or B high    3.20    759     2.1 us
+fcs_th22_1    N     Z high, B high        6.56    869     3.8 us    44000
+fcs_th22_1    Z     Z low, A high         3.75    436     4.3 us
+fcs_th23_1    N     Z high, C high        8.28    1080    3.8 us
+fcs_th23_1    Z     Z low, an input high  5.69    436     6.5 us    66000
+fcs_th34w2_1  N     Z high, C high        10.10   1810    2.8 us
+fcs_th34w2_1  Z     Z low, B high         7.34    436     8.4 us    85000
+============  ====  ====================  ======  ======  ========  ==========
 
 For example, N1 of the proposed gate: 5.65 fF times 0.5 V over 304 pA is
 9.3 us, so the step is 93 us. The static TH22 figures come from the run
 ``python3 sizing/th22.py`` of 2026-12-19, and the proposed TH22's from its
 run with ``--skip-sweeps --bench drift`` of 2026-12-20 at the resized
-schematic. The TH23
-figures come from the same drift measurement applied to ``cdl/fcs_th23_1.cdl``
-on 2026-12-20, which gave the TH22 rows again to the digit. Z's capacitance
+schematic. The TH23 and
+TH34w2 figures come from the same drift measurement applied to their
+schematics on 2026-12-20 (every held state of TH34w2), which gave the TH22 rows again to the digit. Z's capacitance
 there agrees with a hand sum of its three on-state 0.63 um hold0 gates (about
 4.3 fF at 17.5 fF/um2) plus about 1.3 fF of off gates, drains and overlaps.
 ``signoff/flightcells.toml`` sets these steps.

@@ -117,8 +117,8 @@ Areas
 
 Areas are width times height from the LEF, as the sign-off's ``area_um2``
 figures give them in the run ``signoff run signoff/flightcells.toml`` of
-2026-12-19 at commit ``95083ea`` (``fcs_th23_1`` and the resized ``fc_th22_1``
-from the LEF written by ``make lef`` on 2026-12-20).
+2026-12-19 at commit ``95083ea`` (``fcs_th23_1``, ``fcs_th34w2_1`` and the resized
+``fc_th22_1`` from the LEF written by ``make lef`` on 2026-12-20).
 
 ==============  =====  ==========  ===========================
 Cell            Sites  Area (um2)  Against sg13g2_and2_1 (9.07)
@@ -126,6 +126,7 @@ Cell            Sites  Area (um2)  Against sg13g2_and2_1 (9.07)
 fc_th22_1          15       42.34  4.67 times
 fcs_th22_1         11       31.05  3.42 times
 fcs_th23_1         16       45.16  4.98 times
+fcs_th34w2_1       22       62.09  6.84 times
 fc_inv_1            4       11.29  1.24 times
 fc_tap_1            1        2.82
 fc_fill_1           1        2.82

@@ -73,6 +73,7 @@ CELLS = [
     threshold_gate("th22", "proposed"),
     threshold_gate("th22", "static"),
     threshold_gate("th23", "static"),
+    threshold_gate("th34w2", "static"),
     Cell("fc_tap_1", "tap"),
     Cell("fc_fill_1", "fill"),
     Cell("fc_fill_2", "fill"),

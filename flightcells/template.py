@@ -463,21 +463,33 @@ class Strip:
                 canvas.box("GatPoly", *box)
             if not gate.bar:
                 self._pad_contact(canvas, gate.pad_x, gate.pad_y, gate.net)
-        for name, x in self.bars.items():
+        for name in self.bars:
             members = [gate for gate in self.gates if gate.bar == name]
             left, y, right, _ = self._bar_box(name)
             canvas.box("GatPoly", left, y, right, y + self.template.pad_size)
-            if x is None:
-                continue
-            y = members[0].pad_y
-            self._pad_contact(canvas, x, y, members[0].net)
+            for x in self._bar_contacts(name):
+                self._pad_contact(canvas, x, members[0].pad_y, members[0].net)
         self._check_poly()
 
+    def _bar_contacts(self, name):
+        """Contact places of a bar: none, one x, or several x that keep M1.b between their Metal1."""
+        place = self.bars[name]
+        if place is None:
+            return ()
+        xs = tuple(sorted(place)) if isinstance(place, (tuple, list)) else (place,)
+        if not xs:
+            raise RuleError(f"bar {name}: an empty list of contact places, where None means no contact")
+        rules = self.template.rules
+        reach = rules["Cnt.a"] + rules["M1.b"]
+        if any(b - a < reach - 1e-9 for a, b in zip(xs, xs[1:])):
+            raise RuleError(f"bar {name}: contacts at {list(xs)} are not {reach:.2f} um apart")
+        return xs
+
     def _bar_box(self, name):
-        """A bar reaches from its first pad to its last, and to its contact."""
+        """A bar reaches from its first pad to its last, and to its contacts."""
         half = self.template.pad_size / 2
         members = [gate for gate in self.gates if gate.bar == name]
-        xs = [gate.pad_x for gate in members] + ([self.bars[name]] if self.bars[name] is not None else [])
+        xs = [gate.pad_x for gate in members] + list(self._bar_contacts(name))
         y = members[0].pad_y
         return (snap(min(xs) - half), snap(y - half), snap(max(xs) + half), snap(y + half))
 
@@ -564,6 +576,30 @@ class Strip:
         gate.pad_x = snap(x)
 
 
+def align(*strips):
+    """Lengthens nodes so that strips of equally many items, started at one x,
+    have their gates at the same x.
+
+    Each node takes the greatest length that any strip gives it. Call this
+    before moving pads, because the gates move.
+    """
+    if len(strips) < 2:
+        raise RuleError("aligning needs two strips or more")
+    if len({len(strip.items) for strip in strips}) != 1:
+        raise RuleError(f"strips of {sorted({len(strip.items) for strip in strips})} items do not align")
+    if len({strip.left for strip in strips}) != 1:
+        raise RuleError(f"strips start at {sorted({strip.left for strip in strips})} um, not at one x")
+    for nodes in zip(*(strip.nodes for strip in strips)):
+        longest = max(snap(node.right - node.left) for node in nodes)
+        for node in nodes:
+            node.length = longest
+    for strip in strips:
+        strip._place(strip.left)
+    for gates in zip(*(strip.gates for strip in strips)):
+        if len({gate.x for gate in gates}) != 1:
+            raise RuleError(f"gates {[gate.name or gate.net for gate in gates]} do not line up")
+
+
 def rail_drop(canvas, template, node, kind):
     """Metal1 from a node's contacts to its rail."""
     half = template.rules["Cnt.a"] / 2
@@ -626,12 +662,19 @@ def crossunder(canvas, template, net, x1, x2, flat=(False, False), taps=()):
 
     Each end's Metal1 runs along a column, or lies flat where a channel
     wire passes close above it. Taps are further columns of the net that
-    the wire contacts between its ends.
+    the wire contacts between its ends. flat gives the two ends, or the two
+    ends and then each tap. A tap lies flat where a column reaches the wire
+    from one side only and an island sits on the other.
     """
     rules = template.rules
     y = template.cross
     half = template.pad_size / 2
     low, high = min(x1, x2), max(x1, x2)
+    flat = tuple(flat)
+    if len(flat) == 2:
+        flat += (False,) * len(taps)
+    if len(flat) != 2 + len(taps):
+        raise RuleError(f"crossunder flat gives {len(flat)} places for 2 ends and {len(taps)} taps")
     # a tap keeps M1.b from the Metal1 of every other contact on the wire
     reach = rules["Cnt.a"] + rules["M1.b"]
     points = sorted((x1, x2) + tuple(taps))
@@ -639,7 +682,7 @@ def crossunder(canvas, template, net, x1, x2, flat=(False, False), taps=()):
         raise RuleError(f"crossunder taps {sorted(taps)} are not inside {low} to {high} with {reach:.2f} um between contacts")
     canvas.box("GatPoly", low - half, y - CROSSUNDER_WIDTH / 2, high + half, y + CROSSUNDER_WIDTH / 2)
     cap = rules["M1.c1"] + rules["Cnt.a"] / 2
-    for x, lying in zip((x1, x2) + tuple(taps), tuple(flat) + (False,) * len(taps)):
+    for x, lying in zip((x1, x2) + tuple(taps), flat):
         canvas.box("GatPoly", x - half, y - half, x + half, y + half)
         canvas.contact(x, y)
         if lying:

@@ -807,6 +807,430 @@ library (flightcells_slow_1p08V_125C) {
       }
     }
   }
+  cell (fcs_th34w2_1) {
+    area : 62.0928;
+    cell_leakage_power : 3836.26;
+    leakage_power () {
+      value : 3600.0;
+      when : "!A&!B&!C&!D";
+    }
+    leakage_power () {
+      value : 4288.0;
+      when : "!A&!B&!C&D&!Z";
+    }
+    leakage_power () {
+      value : 4976.0;
+      when : "!A&!B&!C&D&Z";
+    }
+    leakage_power () {
+      value : 4058.0;
+      when : "!A&!B&C&!D&!Z";
+    }
+    leakage_power () {
+      value : 4746.0;
+      when : "!A&!B&C&!D&Z";
+    }
+    leakage_power () {
+      value : 3828.0;
+      when : "!A&!B&C&D&!Z";
+    }
+    leakage_power () {
+      value : 4516.0;
+      when : "!A&!B&C&D&Z";
+    }
+    leakage_power () {
+      value : 3598.0;
+      when : "!A&B&!C&!D&!Z";
+    }
+    leakage_power () {
+      value : 4286.0;
+      when : "!A&B&!C&!D&Z";
+    }
+    leakage_power () {
+      value : 3368.0;
+      when : "!A&B&!C&D&!Z";
+    }
+    leakage_power () {
+      value : 4056.0;
+      when : "!A&B&!C&D&Z";
+    }
+    leakage_power () {
+      value : 3138.0;
+      when : "!A&B&C&!D&!Z";
+    }
+    leakage_power () {
+      value : 3826.0;
+      when : "!A&B&C&!D&Z";
+    }
+    leakage_power () {
+      value : 4514.0;
+      when : "!A&B&C&D";
+    }
+    leakage_power () {
+      value : 3596.0;
+      when : "A&!B&!C&!D&!Z";
+    }
+    leakage_power () {
+      value : 4284.0;
+      when : "A&!B&!C&!D&Z";
+    }
+    leakage_power () {
+      value : 3366.0;
+      when : "A&!B&!C&D";
+    }
+    leakage_power () {
+      value : 4054.0;
+      when : "A&!B&C&!D";
+    }
+    leakage_power () {
+      value : 3136.0;
+      when : "A&!B&C&D";
+    }
+    leakage_power () {
+      value : 3824.0;
+      when : "A&B&!C&!D";
+    }
+    leakage_power () {
+      value : 2906.0;
+      when : "A&B&!C&D";
+    }
+    leakage_power () {
+      value : 3594.0;
+      when : "A&B&C&!D";
+    }
+    leakage_power () {
+      value : 2676.0;
+      when : "A&B&C&D";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00992;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00908;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.00731;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00760;
+    }
+    statetable ("A B C D", "IQ") {
+      table : "L L L L : - : L, L L L H : - : N, L L H L : - : N, L L H H : - : N, L H L L : - : N, L H L H : - : N, L H H L : - : N, L H H H : - : H, H L L L : - : N, H L L H : - : H, H L H L : - : H, H L H H : - : H, H H L L : - : H, H H L H : - : H, H H H L : - : H, H H H H : - : H";
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B&C&!D";
+        sdf_cond : "!B&C&!D";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.16544, 0.18464, 0.20384", \
+            "0.17504, 0.19424, 0.21344", \
+            "0.18464, 0.20384, 0.22304" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.07232, 0.09952, 0.12672", \
+            "0.07872, 0.10592, 0.13312", \
+            "0.08512, 0.11232, 0.13952" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B&!C&!D";
+        sdf_cond : "!B&!C&!D";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.17936, 0.19856, 0.21776", \
+            "0.18896, 0.20816, 0.22736", \
+            "0.19856, 0.21776, 0.23696" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.05088, 0.07808, 0.10528", \
+            "0.05728, 0.08448, 0.11168", \
+            "0.06368, 0.09088, 0.11808" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&C&D";
+        sdf_cond : "!A&C&D";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.16976, 0.18896, 0.20816", \
+            "0.17936, 0.19856, 0.21776", \
+            "0.18896, 0.20816, 0.22736" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.07376, 0.10096, 0.12816", \
+            "0.08016, 0.10736, 0.13456", \
+            "0.08656, 0.11376, 0.14096" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!C&!D";
+        sdf_cond : "!A&!C&!D";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.18368, 0.20288, 0.22208", \
+            "0.19328, 0.21248, 0.23168", \
+            "0.20288, 0.22208, 0.24128" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.05232, 0.07952, 0.10672", \
+            "0.05872, 0.08592, 0.11312", \
+            "0.06512, 0.09232, 0.11952" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&B&D";
+        sdf_cond : "!A&B&D";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.17408, 0.19328, 0.21248", \
+            "0.18368, 0.20288, 0.22208", \
+            "0.19328, 0.21248, 0.23168" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.07520, 0.10240, 0.12960", \
+            "0.08160, 0.10880, 0.13600", \
+            "0.08800, 0.11520, 0.14240" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!B&!D";
+        sdf_cond : "!A&!B&!D";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.18800, 0.20720, 0.22640", \
+            "0.19760, 0.21680, 0.23600", \
+            "0.20720, 0.22640, 0.24560" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.05376, 0.08096, 0.10816", \
+            "0.06016, 0.08736, 0.11456", \
+            "0.06656, 0.09376, 0.12096" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&B&C";
+        sdf_cond : "!A&B&C";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.17840, 0.19760, 0.21680", \
+            "0.18800, 0.20720, 0.22640", \
+            "0.19760, 0.21680, 0.23600" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.07664, 0.10384, 0.13104", \
+            "0.08304, 0.11024, 0.13744", \
+            "0.08944, 0.11664, 0.14384" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!B&!C";
+        sdf_cond : "!A&!B&!C";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.19232, 0.21152, 0.23072", \
+            "0.20192, 0.22112, 0.24032", \
+            "0.21152, 0.23072, 0.24992" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.05520, 0.08240, 0.10960", \
+            "0.06160, 0.08880, 0.11600", \
+            "0.06800, 0.09520, 0.12240" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&C&!D";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00989, 0.00997, 0.01005", \
+            "0.01037, 0.01045, 0.01053", \
+            "0.01085, 0.01093, 0.01101" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&!C&!D";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00805, 0.00813, 0.00821", \
+            "0.00853, 0.00861, 0.00869", \
+            "0.00901, 0.00909, 0.00917" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A&C&D";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.01010, 0.01018, 0.01026", \
+            "0.01058, 0.01066, 0.01074", \
+            "0.01106, 0.01114, 0.01122" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A&!C&!D";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00826, 0.00834, 0.00842", \
+            "0.00874, 0.00882, 0.00890", \
+            "0.00922, 0.00930, 0.00938" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        when : "!A&B&D";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.01030, 0.01038, 0.01046", \
+            "0.01078, 0.01086, 0.01094", \
+            "0.01126, 0.01134, 0.01142" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        when : "!A&!B&!D";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00846, 0.00854, 0.00862", \
+            "0.00894, 0.00902, 0.00910", \
+            "0.00942, 0.00950, 0.00958" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        when : "!A&B&C";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.01051, 0.01059, 0.01067", \
+            "0.01099, 0.01107, 0.01115", \
+            "0.01147, 0.01155, 0.01163" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        when : "!A&!B&!C";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00867, 0.00875, 0.00883", \
+            "0.00915, 0.00923, 0.00931", \
+            "0.00963, 0.00971, 0.00979" \
+          );
+        }
+      }
+    }
+  }
   cell (fc_tap_1) {
     area : 2.8224;
   }

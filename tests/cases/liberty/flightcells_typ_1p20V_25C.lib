@@ -807,6 +807,430 @@ library (flightcells_typ_1p20V_25C) {
       }
     }
   }
+  cell (fcs_th34w2_1) {
+    area : 62.0928;
+    cell_leakage_power : 191.81;
+    leakage_power () {
+      value : 180.0;
+      when : "!A&!B&!C&!D";
+    }
+    leakage_power () {
+      value : 214.4;
+      when : "!A&!B&!C&D&!Z";
+    }
+    leakage_power () {
+      value : 248.8;
+      when : "!A&!B&!C&D&Z";
+    }
+    leakage_power () {
+      value : 202.9;
+      when : "!A&!B&C&!D&!Z";
+    }
+    leakage_power () {
+      value : 237.3;
+      when : "!A&!B&C&!D&Z";
+    }
+    leakage_power () {
+      value : 191.4;
+      when : "!A&!B&C&D&!Z";
+    }
+    leakage_power () {
+      value : 225.8;
+      when : "!A&!B&C&D&Z";
+    }
+    leakage_power () {
+      value : 179.9;
+      when : "!A&B&!C&!D&!Z";
+    }
+    leakage_power () {
+      value : 214.3;
+      when : "!A&B&!C&!D&Z";
+    }
+    leakage_power () {
+      value : 168.4;
+      when : "!A&B&!C&D&!Z";
+    }
+    leakage_power () {
+      value : 202.8;
+      when : "!A&B&!C&D&Z";
+    }
+    leakage_power () {
+      value : 156.9;
+      when : "!A&B&C&!D&!Z";
+    }
+    leakage_power () {
+      value : 191.3;
+      when : "!A&B&C&!D&Z";
+    }
+    leakage_power () {
+      value : 225.7;
+      when : "!A&B&C&D";
+    }
+    leakage_power () {
+      value : 179.8;
+      when : "A&!B&!C&!D&!Z";
+    }
+    leakage_power () {
+      value : 214.2;
+      when : "A&!B&!C&!D&Z";
+    }
+    leakage_power () {
+      value : 168.3;
+      when : "A&!B&!C&D";
+    }
+    leakage_power () {
+      value : 202.7;
+      when : "A&!B&C&!D";
+    }
+    leakage_power () {
+      value : 156.8;
+      when : "A&!B&C&D";
+    }
+    leakage_power () {
+      value : 191.2;
+      when : "A&B&!C&!D";
+    }
+    leakage_power () {
+      value : 145.3;
+      when : "A&B&!C&D";
+    }
+    leakage_power () {
+      value : 179.7;
+      when : "A&B&C&!D";
+    }
+    leakage_power () {
+      value : 133.8;
+      when : "A&B&C&D";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.01023;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00936;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.00754;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00784;
+    }
+    statetable ("A B C D", "IQ") {
+      table : "L L L L : - : L, L L L H : - : N, L L H L : - : N, L L H H : - : N, L H L L : - : N, L H L H : - : N, L H H L : - : N, L H H H : - : H, H L L L : - : N, H L L H : - : H, H L H L : - : H, H L H H : - : H, H H L L : - : H, H H L H : - : H, H H H L : - : H, H H H H : - : H";
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B&C&!D";
+        sdf_cond : "!B&C&!D";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.10340, 0.11540, 0.12740", \
+            "0.10940, 0.12140, 0.13340", \
+            "0.11540, 0.12740, 0.13940" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04520, 0.06220, 0.07920", \
+            "0.04920, 0.06620, 0.08320", \
+            "0.05320, 0.07020, 0.08720" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B&!C&!D";
+        sdf_cond : "!B&!C&!D";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.11210, 0.12410, 0.13610", \
+            "0.11810, 0.13010, 0.14210", \
+            "0.12410, 0.13610, 0.14810" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.03180, 0.04880, 0.06580", \
+            "0.03580, 0.05280, 0.06980", \
+            "0.03980, 0.05680, 0.07380" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&C&D";
+        sdf_cond : "!A&C&D";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.10610, 0.11810, 0.13010", \
+            "0.11210, 0.12410, 0.13610", \
+            "0.11810, 0.13010, 0.14210" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04610, 0.06310, 0.08010", \
+            "0.05010, 0.06710, 0.08410", \
+            "0.05410, 0.07110, 0.08810" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!C&!D";
+        sdf_cond : "!A&!C&!D";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.11480, 0.12680, 0.13880", \
+            "0.12080, 0.13280, 0.14480", \
+            "0.12680, 0.13880, 0.15080" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.03270, 0.04970, 0.06670", \
+            "0.03670, 0.05370, 0.07070", \
+            "0.04070, 0.05770, 0.07470" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&B&D";
+        sdf_cond : "!A&B&D";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.10880, 0.12080, 0.13280", \
+            "0.11480, 0.12680, 0.13880", \
+            "0.12080, 0.13280, 0.14480" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04700, 0.06400, 0.08100", \
+            "0.05100, 0.06800, 0.08500", \
+            "0.05500, 0.07200, 0.08900" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!B&!D";
+        sdf_cond : "!A&!B&!D";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.11750, 0.12950, 0.14150", \
+            "0.12350, 0.13550, 0.14750", \
+            "0.12950, 0.14150, 0.15350" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.03360, 0.05060, 0.06760", \
+            "0.03760, 0.05460, 0.07160", \
+            "0.04160, 0.05860, 0.07560" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&B&C";
+        sdf_cond : "!A&B&C";
+        cell_rise (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.11150, 0.12350, 0.13550", \
+            "0.11750, 0.12950, 0.14150", \
+            "0.12350, 0.13550, 0.14750" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.04790, 0.06490, 0.08190", \
+            "0.05190, 0.06890, 0.08590", \
+            "0.05590, 0.07290, 0.08990" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A&!B&!C";
+        sdf_cond : "!A&!B&!C";
+        cell_fall (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.12020, 0.13220, 0.14420", \
+            "0.12620, 0.13820, 0.15020", \
+            "0.13220, 0.14420, 0.15620" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.03450, 0.05150, 0.06850", \
+            "0.03850, 0.05550, 0.07250", \
+            "0.04250, 0.05950, 0.07650" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&C&!D";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00618, 0.00623, 0.00628", \
+            "0.00648, 0.00653, 0.00658", \
+            "0.00678, 0.00683, 0.00688" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B&!C&!D";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00503, 0.00508, 0.00513", \
+            "0.00533, 0.00538, 0.00543", \
+            "0.00563, 0.00568, 0.00573" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A&C&D";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00631, 0.00636, 0.00641", \
+            "0.00661, 0.00666, 0.00671", \
+            "0.00691, 0.00696, 0.00701" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A&!C&!D";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00516, 0.00521, 0.00526", \
+            "0.00546, 0.00551, 0.00556", \
+            "0.00576, 0.00581, 0.00586" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        when : "!A&B&D";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00644, 0.00649, 0.00654", \
+            "0.00674, 0.00679, 0.00684", \
+            "0.00704, 0.00709, 0.00714" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        when : "!A&!B&!D";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00529, 0.00534, 0.00539", \
+            "0.00559, 0.00564, 0.00569", \
+            "0.00589, 0.00594, 0.00599" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        when : "!A&B&C";
+        rise_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00657, 0.00662, 0.00667", \
+            "0.00687, 0.00692, 0.00697", \
+            "0.00717, 0.00722, 0.00727" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        when : "!A&!B&!C";
+        fall_power (energy_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.0234, 0.0648");
+          values ( \
+            "0.00542, 0.00547, 0.00552", \
+            "0.00572, 0.00577, 0.00582", \
+            "0.00602, 0.00607, 0.00612" \
+          );
+        }
+      }
+    }
+  }
   cell (fc_tap_1) {
     area : 2.8224;
   }
