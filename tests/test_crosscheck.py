@@ -220,7 +220,7 @@ def test_pin_capacitance_matches_the_kit_liberty(and2, kit):
     assert not misses, f"{KIT_CELL} pin capacitance at tt: {misses}"
 
 
-# pin capacitance by hand
+# pin capacitance against a hand calculation
 
 # oxide thickness (toxo) of the kit's lv model cards at tt
 OXIDE_M = {"sg13_lv_nmos": 2.2404e-9, "sg13_lv_pmos": 1.9704e-9}
@@ -327,7 +327,7 @@ def test_inverter_pin_capacitance_matches_a_hand_calculation(tmp_path, typical):
     netlist = EXTRACTED / "fc_inv_1.spice"
     hand = hand_capacitance(netlist, "fc_inv_1", "A", "Z", typical, tmp_path)
     ours = comparison.read(RESULTS, typical, "fc_inv_1")["capacitance_pf"]["A"]["all"] * 1e-12
-    assert within(ours, hand, HAND_LIMIT), f"fc_inv_1 A: {ours * 1e15:.2f} fF against {hand * 1e15:.2f} fF by hand"
+    assert within(ours, hand, HAND_LIMIT), f"fc_inv_1 A: {ours * 1e15:.2f} fF against {hand * 1e15:.2f} fF from the hand calculation"
     assert not within(2 * ours, hand, HAND_LIMIT) and not within(ours / 2, hand, HAND_LIMIT)
 
 
