@@ -609,6 +609,33 @@ def rail_drop(canvas, template, node, kind):
         canvas.box("Metal1", node.x - half, node.metal[0], node.x + half, template.height, "VDD")
 
 
+def rail_drops(canvas, template, strips):
+    """Every VSS and VDD node of the strips down or up to its rail."""
+    for strip in strips:
+        for node in strip.nodes:
+            if node.net in ("VSS", "VDD"):
+                rail_drop(canvas, template, node, strip.kind)
+
+
+def state_on_tracks(canvas, template, nmos, pmos, net="N", cover_contacts=False):
+    """A static gate's state node on each band track, from the output gate's pad to every drain.
+
+    Returns the output gates by strip kind. With cover_contacts, each drain's
+    contact column is also covered over its whole height.
+    """
+    outputs = {"n": nmos.gate("MNO"), "p": pmos.gate("MPO")}
+    for strip, track in ((nmos, template.nmos_track), (pmos, template.pmos_track)):
+        output = outputs[strip.kind]
+        drains = [node for node in strip.nodes if node.net == net]
+        horizontal(canvas, net, track, output.pad_x, drains[-1].x)
+        vertical(canvas, net, output.pad_x, output.pad_y, track)
+        for node in drains:
+            if cover_contacts:
+                vertical(canvas, net, node.x, node.metal[0], node.metal[1])
+            vertical(canvas, net, node.x, track, node.metal[0] if strip is pmos else node.metal[1])
+    return outputs
+
+
 def storage_spacing(rules, strips, nets):
     """Least distance between diffusion of two storage nodes of one device type.
 

@@ -2,7 +2,7 @@
 
 from .. import cdl
 from ..rules import RuleError
-from ..template import (Node, Strip, crossunder, fingers, gate, horizontal, new_cell, rail_drop, snap,
+from ..template import (Node, Strip, crossunder, fingers, gate, horizontal, new_cell, rail_drop, rail_drops, state_on_tracks, snap,
                         storage_spacing, vertical)
 
 
@@ -219,21 +219,10 @@ def fcs_th22_1(rules):
 
     # frame with islands in the end columns
     template.frame(canvas, sites, islands=[template.track_x(0), template.track_x(sites - 1)])
-    for strip in (nmos, pmos):
-        for node in strip.nodes:
-            if node.net in ("VSS", "VDD"):
-                rail_drop(canvas, template, node, strip.kind)
+    rail_drops(canvas, template, (nmos, pmos))
 
     # N gate and both N drains on each band track
-    outputs = {"n": nmos.gate("MNO"), "p": pmos.gate("MPO")}
-    for strip, track in ((nmos, template.nmos_track), (pmos, template.pmos_track)):
-        output = outputs[strip.kind]
-        drains = [node for node in strip.nodes if node.net == "N"]
-        horizontal(canvas, "N", track, output.pad_x, drains[-1].x)
-        vertical(canvas, "N", output.pad_x, output.pad_y, track)
-        for node in drains:
-            vertical(canvas, "N", node.x, node.metal[0], node.metal[1])
-            vertical(canvas, "N", node.x, track, node.metal[0] if strip is pmos else node.metal[1])
+    outputs = state_on_tracks(canvas, template, nmos, pmos, cover_contacts=True)
 
     # columns across the rings, with Z joined under them in poly
     z_nmos, z_pmos = nmos.node("Z"), pmos.node("Z")

@@ -3,7 +3,7 @@
 import math
 
 from .. import cdl
-from ..template import (Node, Strip, crossunder, gate, horizontal, new_cell, rail_drop, snap, storage_spacing,
+from ..template import (Node, Strip, crossunder, gate, horizontal, new_cell, rail_drops, state_on_tracks, snap, storage_spacing,
                         vertical)
 
 
@@ -113,21 +113,11 @@ def fcs_th23_1(rules):
         strip.draw(canvas)
 
     template.frame(canvas, sites)
-    for strip in strips:
-        for node in strip.nodes:
-            if node.net in ("VSS", "VDD"):
-                rail_drop(canvas, template, node, strip.kind)
+    rail_drops(canvas, template, strips)
 
     # N gate and N drains on each band track
     nmos_track, pmos_track = template.nmos_track, template.pmos_track
-    outputs = {"n": nmos.gate("MNO"), "p": pmos.gate("MPO")}
-    for strip, track in ((nmos, nmos_track), (pmos, pmos_track)):
-        output = outputs[strip.kind]
-        drains = [node for node in strip.nodes if node.net == "N"]
-        horizontal(canvas, "N", track, output.pad_x, drains[-1].x)
-        vertical(canvas, "N", output.pad_x, output.pad_y, track)
-        for node in drains:
-            vertical(canvas, "N", node.x, track, node.metal[0] if strip is pmos else node.metal[1])
+    outputs = state_on_tracks(canvas, template, nmos, pmos)
 
     # in-band joins
     nmos_row1 = template.nmos_pads[0]

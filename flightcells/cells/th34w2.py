@@ -2,7 +2,7 @@
 
 from .. import cdl
 from ..rules import RuleError
-from ..template import (ISLAND_STEP, Node, Strip, align, crossunder, gate, horizontal, new_cell, rail_drop,
+from ..template import (ISLAND_STEP, Node, Strip, align, crossunder, gate, horizontal, new_cell, rail_drops, state_on_tracks,
                         snap, storage_spacing, vertical)
 
 
@@ -138,20 +138,10 @@ def fcs_th34w2_1(rules):
         strip.draw(canvas)
 
     template.frame(canvas, sites)
-    for strip in strips:
-        for node in strip.nodes:
-            if node.net in ("VSS", "VDD"):
-                rail_drop(canvas, template, node, strip.kind)
+    rail_drops(canvas, template, strips)
 
     # N gate and N drains on each band track
-    outputs = {"n": nmos.gate("MNO"), "p": pmos.gate("MPO")}
-    for strip, track in ((nmos, template.nmos_track), (pmos, template.pmos_track)):
-        output = outputs[strip.kind]
-        drains = [node for node in strip.nodes if node.net == "N"]
-        horizontal(canvas, "N", track, output.pad_x, drains[-1].x)
-        vertical(canvas, "N", output.pad_x, output.pad_y, track)
-        for node in drains:
-            vertical(canvas, "N", node.x, track, node.metal[0] if strip is pmos else node.metal[1])
+    outputs = state_on_tracks(canvas, template, nmos, pmos)
 
     # columns across the rings
     z_nmos, z_pmos = nmos.node("Z"), pmos.node("Z")
