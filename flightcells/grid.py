@@ -80,3 +80,41 @@ def corner(name, path=LIMITS):
         if item.name == name:
             return item
     raise GridError(f"no corner named {name!r} in {path}")
+
+
+@dataclass(frozen=True)
+class SignoffCorner:
+    """The corner that `signoff` runs a bench command at, from its SIGNOFF_* variables."""
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path            # the models, .temp and vdd of the corner, for the bench's decks
+
+    @property
+    def bench(self):
+        return BenchCorner(f"mos_{self.process}", self.vdd, self.temp)
+
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def signoff_corner(environ):
+    """The corner of a bench command; a missing or garbled variable raises GridError."""
+    missing = [key for key in ("CORNER", "PROCESS", "VDD", "TEMP", "HEADER") if not environ.get(f"SIGNOFF_{key}")]
+    if missing:
+        raise GridError(f"not run by signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} unset")
+    process = environ["SIGNOFF_PROCESS"]
+    if process not in PROCESSES:
+        raise GridError(f"SIGNOFF_PROCESS is {process!r}, not one of {', '.join(PROCESSES)}")
+    try:
+        vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise GridError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} or SIGNOFF_TEMP {environ['SIGNOFF_TEMP']!r} "
+                        "is not a number") from None
+    if not 0 < vdd < 2:
+        raise GridError(f"SIGNOFF_VDD is {vdd} V, outside the 1.2 V devices' range")
+    header = Path(environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise GridError(f"the corner's header {header} is missing")
+    return SignoffCorner(environ["SIGNOFF_CORNER"], process, vdd, temp, header)

@@ -79,3 +79,32 @@ def test_missing_or_unreadable_limits_fail(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(grid.GridError, match="no corner named 'ff'"):
         grid.corner("ff")
+
+
+# the corner of a bench command under signoff
+
+def signoff_environ(tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    header.write_text("* sf_m40\n")
+    environ = {"SIGNOFF_CORNER": "sf_m40", "SIGNOFF_PROCESS": "sf", "SIGNOFF_VDD": "1.08",
+               "SIGNOFF_TEMP": "-40", "SIGNOFF_HEADER": str(header)}
+    environ.update(changes)
+    return {key: value for key, value in environ.items() if value is not None}
+
+
+def test_signoff_corner(tmp_path):
+    corner = grid.signoff_corner(signoff_environ(tmp_path))
+    assert (corner.name, corner.process, corner.vdd, corner.temp) == ("sf_m40", "sf", 1.08, -40.0)
+    assert corner.bench == grid.BenchCorner("mos_sf", 1.08, -40.0)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"SIGNOFF_HEADER": None}, "SIGNOFF_HEADER unset"),
+    ({"SIGNOFF_PROCESS": "nokit"}, "not one of"),
+    ({"SIGNOFF_VDD": "1.08V"}, "not a number"),
+    ({"SIGNOFF_VDD": "3.3"}, "outside"),
+    ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "missing"),
+])
+def test_signoff_corner_refuses(tmp_path, changes, words):
+    with pytest.raises(grid.GridError, match=words):
+        grid.signoff_corner(signoff_environ(tmp_path, **changes))
