@@ -8,10 +8,10 @@ BUILD = build
 TYPICAL_LIB = lib/flightcells_typ_1p20V_25C.lib
 SLOW_LIB = lib/flightcells_slow_1p08V_125C.lib
 
-.PHONY: all gds lef lib kit comparison verilog datasheets block sequences guard extract views bands test pytest \
-	signoff signoff-main signoff-sequences clean
+.PHONY: all gds lef lib kit comparison verilog datasheets block sequences benches guard extract views bands test \
+	pytest signoff signoff-main signoff-sequences signoff-margins clean
 
-all: gds lef lib verilog datasheets block comparison sequences
+all: gds lef lib verilog datasheets block comparison sequences benches
 
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
@@ -61,6 +61,10 @@ guard: block
 sequences: $(INSTALLED)
 	$(PYTHON) -m flightcells.sequences $(BUILD)/sequences.vectors.toml
 
+# spec bench entries of each threshold gate, for the main and the margins configurations
+benches: $(INSTALLED)
+	$(PYTHON) -m flightcells.benches $(BUILD)/benches.toml $(BUILD)/margins.benches.toml
+
 # the sampler, placed and routed with every row cell; OpenROAD's log is build/block/pnr.log
 block: gds
 	mkdir -p $(BUILD)/block
@@ -70,15 +74,19 @@ block: gds
 	$(PYTHON) block/gds.py $(BUILD)/block/sampler.def $(BUILD)/gds $(BUILD)/block/sampler.gds sampler
 
 # copy rebuilt views over the committed ones; sign-off compares the two.
-# The Verilog and the datasheets read lib/, so they are rebuilt after its copy.
-views: lef lib block comparison sequences
+# Each step reads the views copied before it (the sampler the LEF, the
+# Verilog and the datasheets the Liberty), so a new cell lands in one pass.
+views: $(INSTALLED)
+	$(MAKE) lef
 	cp $(BUILD)/lef/flightcells.lef $(BUILD)/lef/fc_site.lef lef/
+	$(MAKE) lib
 	mkdir -p lib
 	cp $(BUILD)/lib/*.lib lib/
+	$(MAKE) kit block sequences benches verilog datasheets
+	$(PYTHON) -m flightcells.comparison $(BUILD)/comparison.rst $(BUILD)/characterise
 	cp $(BUILD)/block/sampler.v block/
 	cp $(BUILD)/comparison.rst doc/
-	cp $(BUILD)/sequences.vectors.toml signoff/
-	$(MAKE) verilog datasheets
+	cp $(BUILD)/sequences.vectors.toml $(BUILD)/benches.toml $(BUILD)/margins.benches.toml signoff/
 	cp $(BUILD)/verilog/flightcells.v verilog/
 	rm -rf doc/datasheets
 	mkdir -p doc/datasheets
@@ -93,14 +101,18 @@ bands: gds
 pytest: lib kit
 	$(PYTHON) -m pytest -q
 
-# the whole library, then the logic check on every DATA/NULL sequence
-signoff: signoff-main signoff-sequences
+# the whole library, the logic check on every DATA/NULL sequence, and the
+# spec benches at the skewed corners
+signoff: signoff-main signoff-sequences signoff-margins
 
 signoff-main: all
 	$(SIGNOFF) run signoff/flightcells.toml
 
 signoff-sequences: all
 	$(SIGNOFF) run signoff/sequences.toml --only logic
+
+signoff-margins: all
+	$(SIGNOFF) run signoff/margins.toml --only spec
 
 test: pytest signoff
 

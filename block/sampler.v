@@ -33,7 +33,9 @@ module sampler (
     ko2_f,
     ko3_t,
     ko3_f,
+    fc_th23_1_z,
     fcs_th23_1_z,
+    fc_th34w2_1_z,
     fcs_th34w2_1_z
 );
     input in0_t;
@@ -68,7 +70,9 @@ module sampler (
     output ko2_f;
     output ko3_t;
     output ko3_f;
+    output fc_th23_1_z;
     output fcs_th23_1_z;
+    output fc_th34w2_1_z;
     output fcs_th34w2_1_z;
 
     wire k2_0_f;
@@ -120,7 +124,9 @@ module sampler (
     fc_inv_1 ack2_3_t (.A(out3_t), .Z(k2_3_t));
     fcs_th22_1 reg2_3_f (.A(q1_3_f), .B(ki3_f), .Z(out3_f));
     fc_inv_1 ack2_3_f (.A(out3_f), .Z(k2_3_f));
+    fc_th23_1 sample_fc_th23_1 (.A(q1_0_t), .B(q1_1_t), .C(q1_2_t), .Z(fc_th23_1_z));
     fcs_th23_1 sample_fcs_th23_1 (.A(q1_0_f), .B(q1_1_f), .C(q1_2_f), .Z(fcs_th23_1_z));
+    fc_th34w2_1 sample_fc_th34w2_1 (.A(q1_0_t), .B(q1_1_t), .C(q1_2_t), .D(q1_3_t), .Z(fc_th34w2_1_z));
     fcs_th34w2_1 sample_fcs_th34w2_1 (.A(q1_0_f), .B(q1_1_f), .C(q1_2_f), .D(q1_3_f), .Z(fcs_th34w2_1_z));
 
 endmodule

@@ -108,9 +108,47 @@ Z's DATA rise to X's latch, which is what the release bench measures.
 
 The price of the ordering is the NULL delay, which passes through N2, X, N1
 and the output inverter: 227 ps at tt and 356 ps at ss with 10 fF on the
-schematic, and 281 ps and 452 ps extracted, against 138 ps and 212 ps for the
+schematic, and 251 ps and 401 ps extracted, against 138 ps and 212 ps for the
 static gate's schematic (runs of ``sizing/th22.py``'s data_delay of
-2026-12-20 on the schematic and on the netlist of ``make extract``).
+2026-12-20 on the schematic and on the netlist of ``signoff extract``).
+
+The layout puts the feedback inverter beside the loop NOR's X drain, so X is
+one short column across the rings with a Metal1 run to each feedback gate.
+With the feedback inverter at the far end of the cell, as first drawn, X
+carried 2.67 fF of wiring and the extracted gate failed the release bench at
+1 fF by 2 to 14 ps. X now carries 1.29 fF, and the release window at 1 fF is
+-3.9 ps at sf -40 C, the tightest corner (the windows of the redrawn cell in
+the report on TH22 output forms, section "Extracted confirmation").
+
+Proposed TH23 and TH34w2
+------------------------
+
+The proposed TH23 and TH34w2 are the proposed TH22 with a wider set network
+and a wider reset NOR. The loop NOR, the feedback inverter and the output
+inverter keep their TH22 sizes, and the runs of the reports on TH23 sizing and
+on TH34w2 sizing, proposed gate, confirm them against the larger N1.
+
+``fc_th23_1`` sets N1 through three series pairs (AB, AC and BC), each 1.48 um
+in two fingers, because a single pair must win the fight against the feedback
+PMOS alone, as the TH22 stack does. ``fc_th34w2_1`` sets N1 through the A
+pairs (AB, AC, AD) at 1.48 um and the BCD chain at 2.22 um, drawn as three
+0.74 um chains. Each A pair has its own A device, because one A device above
+B, C and D in parallel would put eight finger gates on one inner node. The
+reset PMOS stacks keep 1.12 um, three and four deep. Widening them by depth
+would take two fingers per input and double the reset load on every input,
+for a NULL some 7% (TH23) to 11% (TH34w2) faster on the schematic.
+
+============  =======  ======  =========  ==========================================
+Cell          Devices  Sites   um2        Slowest set fight, Z / X at 90%, schematic
+============  =======  ======  =========  ==========================================
+fc_th22_1     14       15      42.34      see the report on TH22 sizing
+fc_th23_1     20       27      76.20      226 / 182 ps (sf -40 C, A then C)
+fc_th34w2_1   31       37      104.43     246 / 203 ps (sf -40 C, B C D)
+============  =======  ======  =========  ==========================================
+
+Both cells are wide. The set network sits on one NMOS strip, and most of the
+PMOS band above it holds only the input and N1 routing, so a later drawing
+with the reset and loop PMOS over the set strip would save several sites.
 
 Static TH22
 -----------
@@ -250,8 +288,12 @@ fc_th22_1     N1    Z low, B high         5.65    304     9.3 us    93000
 fc_th22_1     X     Z low, A or B high    3.20    759     2.1 us
 fcs_th22_1    N     Z high, B high        6.56    869     3.8 us    44000
 fcs_th22_1    Z     Z low, A high         3.75    436     4.3 us
+fc_th23_1     N1    Z low, B high         8.20    674     6.1 us    61000
+fc_th23_1     X     Z low, an input high  3.20    759     2.1 us
 fcs_th23_1    N     Z high, C high        8.28    1080    3.8 us
 fcs_th23_1    Z     Z low, an input high  5.69    436     6.5 us    66000
+fc_th34w2_1   N1    Z low, B and C high   10.13   1030    4.9 us    50000
+fc_th34w2_1   X     Z low, an input high  3.20    759     2.1 us
 fcs_th34w2_1  N     Z high, C high        10.10   1810    2.8 us
 fcs_th34w2_1  Z     Z low, B high         7.34    436     8.4 us    85000
 ============  ====  ====================  ======  ======  ========  ==========
@@ -260,9 +302,12 @@ For example, N1 of the proposed gate: 5.65 fF times 0.5 V over 304 pA is
 9.3 us, so the step is 93 us. The static TH22 figures come from the run
 ``python3 sizing/th22.py`` of 2026-12-19, and the proposed TH22's from its
 run with ``--skip-sweeps --bench drift`` of 2026-12-20 at the resized
-schematic. The TH23 and
+schematic. The static TH23 and
 TH34w2 figures come from the same drift measurement applied to their
-schematics on 2026-12-20 (every held state of TH34w2), which gave the TH22 rows again to the digit. Z's capacitance
+schematics on 2026-12-20 (every held state of TH34w2), which gave the TH22 rows again to the digit.
+The proposed TH23 and TH34w2 rows come from the runs of ``sizing/th23.py``
+and ``sizing/th34w2.py`` of 2026-12-20 on their schematics, over every held
+state. Z's capacitance
 there agrees with a hand sum of its three on-state 0.63 um hold0 gates (about
 4.3 fF at 17.5 fF/um2) plus about 1.3 fF of off gates, drains and overlaps.
 ``signoff/flightcells.toml`` sets these steps.

@@ -117,15 +117,18 @@ Areas
 
 Areas are width times height from the LEF, as the sign-off's ``area_um2``
 figures give them in the run ``signoff run signoff/flightcells.toml`` of
-2026-12-19 at commit ``95083ea`` (``fcs_th23_1``, ``fcs_th34w2_1`` and the resized
-``fc_th22_1`` from the LEF written by ``make lef`` on 2026-12-20).
+2026-12-19 at commit ``95083ea`` (``fcs_th23_1``, ``fcs_th34w2_1``, the resized
+``fc_th22_1``, ``fc_th23_1`` and ``fc_th34w2_1`` from the LEF written by
+``make lef`` on 2026-12-20).
 
 ==============  =====  ==========  ===========================
 Cell            Sites  Area (um2)  Against sg13g2_and2_1 (9.07)
 ==============  =====  ==========  ===========================
 fc_th22_1          15       42.34  4.67 times
 fcs_th22_1         11       31.05  3.42 times
+fc_th23_1          27       76.20  8.40 times
 fcs_th23_1         16       45.16  4.98 times
+fc_th34w2_1        37      104.43  11.51 times
 fcs_th34w2_1       22       62.09  6.84 times
 fc_inv_1            4       11.29  1.24 times
 fc_tap_1            1        2.82
@@ -138,5 +141,7 @@ Most of the extra area goes into the two rings and their gaps: the bands
 between the NMOS and PMOS devices take 2.92 um of the 5.88 um height, and each
 cell loses 0.55 um at each side to its side segments and ring gap. The
 proposed TH22 is wider still, because its 14 devices include a loop NOR and an
-output inverter that keep the output load out of its feedback loop, described
-in ``doc/circuits.rst``.
+output inverter that keep the output load out of its feedback loop (Circuits,
+section "Proposed TH22"). The proposed TH23 and TH34w2 are wider again,
+because their set networks fill one NMOS strip while much of the PMOS band
+above it carries only routing.

@@ -30,12 +30,13 @@ KIT_PREFIX = "sg13g2_stdcell_"
 EDGES = ("rise", "fall")
 
 # each of our cells and the kit cell that it stands beside
-PAIRS = (("fc_th22_1", "sg13g2_and2_1"), ("fcs_th22_1", "sg13g2_and2_1"), ("fc_inv_1", "sg13g2_inv_1"))
+PAIRS = (("fc_th22_1", "sg13g2_and2_1"), ("fcs_th22_1", "sg13g2_and2_1"), ("fc_th23_1", "sg13g2_or2_1"),
+         ("fcs_th23_1", "sg13g2_or2_1"), ("fc_inv_1", "sg13g2_inv_1"))
 KIT_CELLS = ("sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_inv_1")
 LATCH = "sg13g2_dlhq_1"
 KIT_ROLES = {
     "sg13g2_and2_1": "AND2, beside the TH22 gates",
-    "sg13g2_or2_1": "OR2, beside TH12 and TH23 once they are drawn",
+    "sg13g2_or2_1": "OR2, beside the TH23 gates",
     "sg13g2_inv_1": "inverter, beside fc_inv_1",
     LATCH: "latch, the kit's nearest cell that holds a state",
 }
@@ -278,8 +279,9 @@ def intro(corners):
         f"measured the same way. The kit's {kit} are extracted from the kit's layouts by "
         f"``signoff extract`` and run through our characteriser and testbench at {names}, in the same "
         f"``make comparison`` run as our cells. The TH22 gates stand beside sg13g2_and2_1, because both "
-        f"raise their output when the last input arrives, and fc_inv_1 stands beside sg13g2_inv_1. "
-        f"sg13g2_or2_1 has a row of its own, because its NCL partners, TH12 and TH23, are not drawn yet. "
+        f"raise their output when the last input arrives. The TH23 gates stand beside sg13g2_or2_1, because "
+        f"both lower their output when the last input leaves, although a TH23 output rises on the second "
+        f"input to arrive and an OR2 output on the first. fc_inv_1 stands beside sg13g2_inv_1. "
         f"The kit's latch {LATCH}, the nearest of its cells that holds a state, is listed for area only. "
         f"Its critical charge comes with the hardening study.",
         f"Every figure is read at the stated point of the datasheets, an input transition of "
@@ -417,7 +419,7 @@ def page(ours, theirs, lef_areas, corners, run):
     lines += [*heading("Source of the figures", "-"), ""]
     libraries = listed([f"``{name}``" for name in run["kit_libs"]])
     text = (f"The figures come from one run of ``make comparison`` on {run['date']}. It read the "
-            f"characterisation results ``{run['results']}/CORNER/CELL.json`` of the six cells above at "
+            f"characterisation results ``{run['results']}/CORNER/CELL.json`` of the {len(measured)} cells above at "
             f"{listed([corner.name for corner in corners])}, the areas from ``{run['lef']}`` and "
             f"``{run['kit_lef']}``, and the kit's Liberty files {libraries}.")
     lines += paragraph(text)

@@ -7,6 +7,7 @@ figure that a page needs and the Liberty lacks stops the run.
 """
 
 import itertools
+import math
 import sys
 import textwrap
 from pathlib import Path
@@ -75,7 +76,10 @@ def thresholds(library):
 def sites(area, row):
     site_width, height = row
     count = area / (site_width * height)
-    if count < 0.5 or abs(count - round(count)) > 1e-6:
+
+    # Liberty prints six significant digits, so the area may be off by half the last one
+    slack = 0.5 * 10 ** (math.floor(math.log10(area)) - 5) if area > 0 else 0
+    if count < 0.5 or abs(area - round(count) * site_width * height) > slack * (1 + 1e-9):
         raise DatasheetError(f"an area of {area:g} um2 is not whole sites of {site_width:g} by {height:g} um")
     return round(count)
 

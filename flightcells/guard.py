@@ -736,6 +736,8 @@ def main(argv=None):
     parser.add_argument("--rules", default=str(rule_table.TABLE), help="rule table")
     parser.add_argument("--cdl", default=str(CDL), help="folder of CELL.cdl")
     parser.add_argument("--netlist", help="extracted netlist of one cell, whose storage nets are compared with the GDS")
+    parser.add_argument("--figure", action="store_true",
+                        help="exit 0 once the check has run, leaving the count to a sign-off spec row")
     args = parser.parse_args(argv)
 
     report = Report()
@@ -762,7 +764,7 @@ def main(argv=None):
         print(f"guard: the check could not run in full ({len(report.errors)} errors)", file=sys.stderr)
         return 2
     print(f"violations = {len(report.violations)}")
-    return 1 if report.violations else 0
+    return 1 if report.violations and not args.figure else 0
 
 
 if __name__ == "__main__":

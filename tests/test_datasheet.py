@@ -250,3 +250,15 @@ def test_committed_pages_name_their_generator():
     assert pages, "doc/datasheets holds no page"
     for path in pages:
         assert path.read_text().splitlines()[0] == datasheet.HEADER
+
+
+# Liberty's six significant digits: 37 sites are 104.4288 um2, printed 104.429
+@pytest.mark.parametrize("area, count", [(104.429, 37), (104.4288, 37), (104.4285, 37), (2.8224, 1)])
+def test_sites_within_liberty_rounding(area, count):
+    assert datasheet.sites(area, (0.48, 5.88)) == count
+
+
+@pytest.mark.parametrize("area", [104.4294, 104.4282, 2.8225, 0.0])
+def test_sites_just_past_liberty_rounding(area):
+    with pytest.raises(datasheet.DatasheetError, match="not whole sites"):
+        datasheet.sites(area, (0.48, 5.88))

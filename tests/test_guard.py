@@ -534,6 +534,15 @@ def test_command_line_fails_with_violations(tmp_path, built, capsys):
     assert out.splitlines()[-1] == "violations = 2"
     assert sum(line.startswith("VIOLATION fc_th22_1: node.label") for line in out.splitlines()) == 2
 
+    # as a sign-off bench, the spec row judges the count
+    assert guard.main(["--cells", str(folder), "--figure"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "violations = 2"
+
+
+def test_figure_mode_still_fails_when_the_check_cannot_run(tmp_path, capsys):
+    assert guard.main(["--cells", str(tmp_path / "missing"), "--figure"]) == 2
+    assert "violations =" not in capsys.readouterr().out
+
 
 # fingers
 

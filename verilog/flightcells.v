@@ -403,8 +403,8 @@ module fc_th22_1 (A, B, Z);
     fc_th22_udp gate (Z, A, B);
 
     specify
-        (A => Z) = (0.2259, 0.3559);
-        (B => Z) = (0.2196, 0.3560);
+        (A => Z) = (0.2236, 0.3252);
+        (B => Z) = (0.2162, 0.3240);
     endspecify
 endmodule
 `endcelldefine
@@ -424,6 +424,21 @@ endmodule
 `endcelldefine
 
 `celldefine
+module fc_th23_1 (A, B, C, Z);
+    input A, B, C;
+    output Z;
+
+    fc_th23_udp gate (Z, A, B, C);
+
+    specify
+        (A => Z) = (0.2477, 0.4537);
+        (B => Z) = (0.2368, 0.4433);
+        (C => Z) = (0.2344, 0.4538);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module fcs_th23_1 (A, B, C, Z);
     input A, B, C;
     output Z;
@@ -434,6 +449,22 @@ module fcs_th23_1 (A, B, C, Z);
         (A => Z) = (0.2796, 0.3681);
         (B => Z) = (0.2821, 0.3503);
         (C => Z) = (0.2833, 0.3309);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fc_th34w2_1 (A, B, C, D, Z);
+    input A, B, C, D;
+    output Z;
+
+    fc_th34w2_udp gate (Z, A, B, C, D);
+
+    specify
+        (A => Z) = (0.2667, 0.4959);
+        (B => Z) = (0.2564, 0.4940);
+        (C => Z) = (0.2566, 0.4885);
+        (D => Z) = (0.2655, 0.4748);
     endspecify
 endmodule
 `endcelldefine

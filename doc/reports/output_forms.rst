@@ -415,6 +415,26 @@ of the margin: X crosses the whole cell from the feedback inverter at its
 left end (2.67 fF, 1.07 fF of it to N1), and with that capacitance taken out
 of the extracted netlist the release window at tt and at sf -40 C is -7.8 ps
 and the tt cycle falls from 402 to 319 ps. A drawing with the feedback
-inverter beside the X drain is the next step, and the miss is listed in
-``signoff/pending`` with its windows. By the rule, the buffered NOR is the
-form to try if that drawing still fails the release bench.
+inverter beside the X drain was therefore the next step.
+
+That drawing keeps 15 sites and the schematic. X is one column from the NMOS
+to the PMOS X drain with a short Metal1 run to each feedback gate, and its
+wiring falls from 2.67 to 1.29 fF (X to N1 from 1.07 to 0.47 fF), while N1's
+grows from 3.30 to 3.56 fF. The same window benches and delay bench on its
+extracted netlist (2026-12-20) gave the figures below, in ps.
+
+=============  ==================  ==================
+Corner         Release 1 fF        Turnaround 1 fF
+=============  ==================  ==================
+tt             -5.9 (was +7.8)     -102.7 (was -110.2)
+ss             -13.7 (was +9.8)    -167.7 (was -179.4)
+fs             -13.7 (was +2.0)    -125.9 (was -134.9)
+sf -40 C       -3.9 (was +13.7)    -137.6 (was -144.7)
+sf 125 C       -7.8 (was +7.8)     -125.0 (was -133.1)
+=============  ==================  ==================
+
+At 300 fF both windows stay below -780 ps. The DATA and NULL delays with
+10 fF are 117 / 251 ps at tt and 190 / 401 ps at ss (cycle 368 and 590 ps,
+against 402 and 651 ps before). Every window passes, so the buffered NOR was
+not needed. The tightest is the release window at sf -40 C, which the 2 ps
+bisection places between -3.9 and -5.9 ps, a thin margin.

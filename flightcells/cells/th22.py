@@ -2,19 +2,19 @@
 
 from .. import cdl
 from ..rules import RuleError
-from ..template import (Node, Strip, crossunder, fingers, gate, horizontal, new_cell, rail_drop, rail_drops, state_on_tracks, snap,
+from ..template import (Node, Strip, crossunder, fingers, gate, horizontal, new_cell, rail_drops, state_on_tracks, snap,
                         storage_spacing, vertical)
 
 
 def fc_th22_1(rules):
     """Both set devices and both loop NOR PMOS are drawn as two fingers.
 
-    NMOS, left to right: MNF with its own N1 drain, the set fingers (B x1 A
-    N1 A x1 B), the reset pair, the loop NOR and the output. PMOS: MPF, the
-    reset pair, then the loop NOR fingers round X and the output. Every column
-    runs straight across the rings except Z. MNF and MPF share one X column,
-    which reaches the X drains in poly under the channel. The PMOS node
-    lengths are set so that each PMOS column lands above its NMOS one.
+    NMOS, left to right: the output, the set fingers (B x1 A N1 A x1 B), the
+    reset pair, the loop NOR and MNF with its own N1 drain. PMOS: MPO, the
+    reset pair, then the loop NOR fingers round X and MPF. The feedback
+    inverter sits at the right end beside the loop NOR, so X joins its gates
+    in each band and crosses the rings once. The PMOS node lengths are set so
+    that each PMOS column lands above its NMOS one.
     """
     canvas, template = new_cell(rules, "fc_th22_1")
     devices = cdl.devices("fc_th22_1")
@@ -29,49 +29,55 @@ def fc_th22_1(rules):
 
     # NMOS band
     # The set fingers share N1 between their A gates and keep x1 on both
-    # outer sides, joined on Metal1 below N1's contact. MNF's N1 drain
-    # joins N1 along the band track. The VSS node before MNL1 keeps the B
-    # and N1 bars Gat.b apart.
-    before_loop = snap(rules["Gat.b"] + template.pad_size + shift - (devices["MNRB"].l + devices["MNL1"].l) / 2)
-    nmos = Strip(template, "n", start, [
-        Node("N1", 1, side="inner"),
-        gate(devices["MNF"], pad=shift),
-        Node("VSS", 1),
-        set_b[0],
-        Node("x1", 1),
-        set_a[0],
-        Node("N1", 1, side="inner"),
-        set_a[1],
-        Node("x1", 1),
-        set_b[1],
-        Node("VSS", 1),
-        gate(devices["MNRA"], pad=-shift),
-        Node("N2", 1),
-        gate(devices["MNRB"], row=2, bar="B"),
-        Node("VSS", 1, length=before_loop),
-        gate(devices["MNL1"], row=2, bar="N1"),
-        Node("X", 1, side="inner"),
-        gate(devices["MNL2"], pad=shift),
-        Node("VSS", 1),
-        gate(devices["MNO"], row=2, bar="N1"),
-        Node("Z", 2, side="inner"),
-    ], bars={"A": 0.0, "B": 0.0, "N1": 0.0})
+    # outer sides, joined on Metal1 below N1's contact. The VSS node before
+    # the loop NOR keeps MNL2's pad Gat.b from MNRB and puts X where the
+    # PMOS loop strip clears the reset strip. The VSS node before MNF keeps
+    # its N1 drain node.spacing from X.
+    keeper_gap = snap(rules["node.spacing"] - devices["MNL1"].l - devices["MNF"].l)
+    bar_gap = snap(rules["Gat.b"] + template.pad_size / 2 + shift - devices["MNL2"].l / 2)
+
+    def nmos_strip(before_loop):
+        return Strip(template, "n", start, [
+            Node("Z", 2, side="inner"),
+            gate(devices["MNO"], pad=shift),
+            Node("VSS", 1),
+            set_b[0],
+            Node("x1", 1),
+            set_a[0],
+            Node("N1", 1, side="inner"),
+            set_a[1],
+            Node("x1", 1),
+            set_b[1],
+            Node("VSS", 1),
+            gate(devices["MNRA"], pad=-shift),
+            Node("N2", 1),
+            gate(devices["MNRB"], row=2, bar="B"),
+            Node("VSS", 1, length=before_loop),
+            gate(devices["MNL2"], pad=-shift),
+            Node("X", 1, side="inner"),
+            gate(devices["MNL1"], row=2, pad=shift),
+            Node("VSS", 1, length=keeper_gap),
+            gate(devices["MNF"], pad=-shift),
+            Node("N1", 1, side="inner"),
+        ], bars={"A": 0.0, "B": 0.0})
+
+    nmos = nmos_strip(bar_gap)
     a_x = snap(nmos.gate("MNSA.2").x + shift)
-    nmos.bars.update({"A": a_x, "N1": snap(nmos.gate("MNL1").x - shift)})
+    n1_inner_x = nmos.between("MNSA.1", "MNSA.2").x
 
     # PMOS band
-    # The VDD node after MPF is long enough to put MPRA above the A column,
+    # The VDD node after MPO is long enough to put MPRA above the A column,
     # and the loop strip starts where its X drain lands above the NMOS one.
     def reset_strip(length):
         return Strip(template, "p", start, [
-            Node("N1", 1, side="inner"),
-            gate(devices["MPF"], pad=shift),
+            Node("Z", 1, side="inner"),
+            gate(devices["MPO"], row=2, bar="N1"),
             Node("VDD", 1, length=length),
             gate(devices["MPRA"]),
             Node("y0", length=template.pad_node),
             gate(devices["MPRB"]),
             Node("N2", 1),
-        ])
+        ], bars={"N1": n1_inner_x})
 
     def loop_strip(x0):
         return Strip(template, "p", x0, [
@@ -84,27 +90,30 @@ def fc_th22_1(rules):
             Node("w", 1),
             loop_1[1],
             Node("VDD", 1),
-            gate(devices["MPO"], row=2, bar="N1"),
-            Node("Z", 1, side="inner"),
-        ], bars={"N1": nmos.bars["N1"], "N2": 0.0})
+            gate(devices["MPF"], pad=-shift),
+            Node("N1", 1, side="inner"),
+        ], bars={"N1": 0.0, "N2": 0.0})
 
     trial = reset_strip(0.0)
     reset = reset_strip(snap(trial.node("VDD").right - trial.node("VDD").left + a_x - trial.gate("MPRA").x))
     trial = loop_strip(0.0)
+    lowest = snap(reset.right + rules["Act.b"] + trial.node("X").x - trial.left)
+    if nmos.node("X").x < lowest - 1e-9:
+        before = nmos.between("MNRB", "MNL2")
+        nmos = nmos_strip(snap(before.right - before.left + lowest - nmos.node("X").x))
     loop = loop_strip(snap(nmos.node("X").x - trial.node("X").x))
     if loop.left < reset.right + rules["Act.b"] - 1e-9:
         raise RuleError("fc_th22_1: the PMOS loop strip overlaps the reset strip")
-    loop.bars["N2"] = snap(loop.gate("MPL2.2").x + shift)
-    nmos.bars["B"] = reset.gate("MPRB").pad_x
+    n1_outer, n1_drain = nmos.nodes[-1], loop.node("N1")
+    nmos.bars.update({"A": a_x, "B": reset.gate("MPRB").pad_x})
+    loop.bars.update({"N1": n1_drain.x, "N2": snap(loop.gate("MPL2.1").x - shift)})
 
     strips = (nmos, reset, loop)
     storage_spacing(rules, strips, ("N1", "X"))
     sites = template.sites_for(*strips)
     for strip in strips:
         strip.draw(canvas)
-        for node in strip.nodes:
-            if node.net in ("VSS", "VDD"):
-                rail_drop(canvas, template, node, strip.kind)
+    rail_drops(canvas, template, strips)
 
     nmos_track, pmos_track = template.nmos_track, template.pmos_track
     nmos_row1, nmos_row2 = template.nmos_pads
@@ -114,16 +123,22 @@ def fc_th22_1(rules):
     # in-band joins
     x1a, x1b = nmos.between("MNSB.1", "MNSA.1"), nmos.between("MNSA.2", "MNSB.2")
     horizontal(canvas, "x1", x1a.cuts[0], x1a.x, x1b.x)
-    n1_inner, n1_outer = nmos.between("MNSA.1", "MNSA.2"), nmos.nodes[0]
-    horizontal(canvas, "N1", nmos_track, n1_outer.x, n1_inner.x)
+    n1_inner = nmos.between("MNSA.1", "MNSA.2")
+    n1_gate = nmos.gate("MNO").pad_x
+    horizontal(canvas, "N1", nmos_track, n1_gate, n1_inner.x)
+    vertical(canvas, "N1", n1_gate, nmos_track, nmos_row1)
     horizontal(canvas, "A", nmos_row1, a_x, nmos.gate("MNRA").pad_x)
     w_nodes = [node for node in loop.nodes if node.net == "w"]
     horizontal(canvas, "w", w_nodes[0].cuts[0], w_nodes[0].x, w_nodes[-1].x)
 
-    # PMOS N1 bar carried on under the reset pair to the N1 drain
-    n1_drain = reset.node("N1")
-    canvas.box("GatPoly", n1_drain.x - half, pmos_row2 - half, loop.gate("MPL1.1").pad_x + half, pmos_row2 + half)
-    canvas.contact(n1_drain.x, pmos_row2)
+    # PMOS N1 bar carried on under the reset pair to the loop NOR
+    canvas.box("GatPoly", reset.bars["N1"] - half, pmos_row2 - half, loop.gate("MPL1.1").pad_x + half,
+               pmos_row2 + half)
+
+    # N2 from the reset drain to MNL2's pad along NMOS row 1
+    nmos_n2 = nmos.node("N2")
+    horizontal(canvas, "N2", nmos_row1, nmos_n2.x, nmos.gate("MNL2").pad_x)
+    vertical(canvas, "N2", nmos_n2.x, nmos_n2.metal[0], nmos_row1)
 
     # N2 from the reset drain to the loop NOR bar along the PMOS track
     n2_drain = reset.node("N2")
@@ -132,32 +147,34 @@ def fc_th22_1(rules):
     horizontal(canvas, "N2", pmos_track, n2_drain.x, n2_pad)
     vertical(canvas, "N2", n2_pad, pmos_row1, pmos_track)
 
+    # X from its drains to the keeper gates along row 1 of each band
+    x_nmos, x_pmos = nmos.node("X"), loop.node("X")
+    horizontal(canvas, "X", nmos_row1, x_nmos.x, nmos.gate("MNF").pad_x)
+    horizontal(canvas, "X", pmos_row1, x_pmos.x, loop.gate("MPF").pad_x)
+
+    # MNL1's pad to MNF's drain along NMOS row 2
+    horizontal(canvas, "N1", nmos_row2, nmos.gate("MNL1").pad_x, n1_outer.x)
+
     # columns across the rings
     low, middle, high = template.channel
-    nmos_n2 = nmos.node("N2")
     columns = [
-        ("N1", n1_outer.x, n1_outer.metal[0], n1_drain.x, n1_drain.metal[1], middle),
-        ("X", nmos.gate("MNF").pad_x, nmos_row1, reset.gate("MPF").pad_x, pmos_row1, middle),
+        ("Z", nmos.node("Z").x, nmos.node("Z").metal[0], reset.node("Z").x, reset.node("Z").metal[1], middle),
+        ("N1", n1_inner.x, n1_inner.metal[0], n1_inner.x, pmos_row2, middle),
         ("A", a_x, nmos_row1, reset.gate("MPRA").pad_x, pmos_row1, middle),
         ("B", nmos.bars["B"], nmos_row2, reset.gate("MPRB").pad_x, pmos_row1, middle),
-        ("N2", nmos_n2.x, nmos_n2.metal[0], nmos_n2.x, pmos_track, middle),
-        ("N1", nmos.bars["N1"], nmos_row2, loop.bars["N1"], pmos_row2, middle),
-        ("X", nmos.node("X").x, nmos.node("X").metal[0], loop.node("X").x, loop.node("X").metal[1], middle),
-        ("N2", nmos.gate("MNL2").pad_x, nmos_row1, n2_pad, pmos_row1, middle),
-        ("Z", nmos.node("Z").x, nmos.node("Z").metal[0], loop.node("Z").x, loop.node("Z").metal[1], high),
+        ("N2", nmos_n2.x, nmos_row1, nmos_n2.x, pmos_track, middle),
+        ("X", x_nmos.x, x_nmos.metal[0], x_pmos.x, x_pmos.metal[1], middle),
+        ("N1", n1_outer.x, n1_outer.metal[0], n1_drain.x, n1_drain.metal[1], middle),
     ]
     for net, bottom_x, bottom_y, top_x, top_y, jog in columns:
         vertical(canvas, net, bottom_x, bottom_y, jog)
         horizontal(canvas, net, jog, bottom_x, top_x)
         vertical(canvas, net, top_x, jog, top_y)
 
-    # the keeper gates' column to the X drains, in poly under the channel
-    crossunder(canvas, template, "X", nmos.gate("MNF").pad_x, nmos.node("X").x)
-
     template.frame(canvas, sites)
     template.place_islands(canvas, sites)
     canvas.label("TEXT", "N1", n1_inner.x, n1_inner.cuts[0])
-    canvas.label("TEXT", "X", nmos.node("X").x, nmos.node("X").cuts[0])
+    canvas.label("TEXT", "X", x_nmos.x, x_nmos.cuts[0])
     template.pins(canvas, ["A", "B", "Z"], sites)
     canvas.port("VDD", template.track_x(0), template.height)
     canvas.port("VSS", template.track_x(0), 0)
