@@ -291,12 +291,12 @@ architecture) is covered as follows.
 =====  ==============================================  ==============================================
 No.    Finding                                         Covered by
 =====  ==============================================  ==============================================
-RA1    The release bench fails the built proposed      Now: the release cases above, listed in
-       TH22.                                           ``signoff/pending``, and the release window of
-                                                       the output-form study (``sizing/forms.py``,
-                                                       2026-12-20): the resized gate passes on its
-                                                       schematic (0 ps at sf -40 C) and still fails
-                                                       extracted (+2 to +14 ps at 1 fF), listed.
+RA1    The release bench fails the built proposed      Now: the release bench of both sign-off
+       TH22.                                           configurations. With the feedback inverter
+                                                       redrawn beside X, the extracted gate passes at
+                                                       every corner (tightest -3.9 ps at sf -40 C,
+                                                       1 fF, run of 2026-12-20). The release cases
+                                                       with a 200 ps ramp still fail, listed.
 RA2    The proposed gate is slower than the static     Now: the output-form study of 2026-12-20. No
        one.                                            form beats static (chosen 333/520 ps against
                                                        261/403 ps at tt/ss, schematic), stated as a
@@ -305,9 +305,50 @@ RA3    X can be the weakest node.                      Now: the output-form stud
                                                        node at or above the static twin's: X held low
                                                        takes 21.6 fC at tt against 13.3 fC for the
                                                        static N (schematic, 2026-12-20).
-RA4    A full-cycle energy integral cannot see a       Later: the characteriser's energy cross-check
-       swapped edge.                                   integrates the DATA and NULL windows apart, at
-                                                       the least and greatest load (pending row).
-RA5    Leakage from VDD alone reads low.               Later: the characteriser takes leakage from VDD
-                                                       and every input source (pending row).
+RA4    A full-cycle energy integral cannot see a       Now: ``tests/test_crosscheck.py`` integrates
+       swapped edge.                                   the DATA and NULL windows apart, at the least
+                                                       and greatest load, arc by arc.
+RA5    Leakage from VDD alone reads low.               Now: the characteriser takes leakage from VDD
+                                                       and every input source, and
+                                                       ``tests/test_crosscheck.py`` shows that VDD
+                                                       alone misses the kit's Liberty.
 =====  ==============================================  ==============================================
+
+Review of the proposed TH23 and TH34w2 and the spec benches
+------------------------------------------------------------
+
+A review given only the requirements and the change looked at the proposed
+TH23 and TH34w2, the redrawn proposed TH22, the hold, contention, turnaround
+and release benches, the margins configuration and the three new planted
+faults. It read the change and ran nothing. It found the circuits true to the
+proposed topology, the hold and contention benches true to their rows, and
+each planted fault caught for the reason that its patch gives.
+
+=====  ========  ==============================================  ==============================================
+No.    Severity  Finding                                         Outcome
+=====  ========  ==============================================  ==============================================
+V1     serious   The release bench lowered only the least set    Fixed. Where every input but the remaining one
+                 that completes DATA with the remaining input,   reaches threshold on its own (TH23, TH34w2),
+                 never every input but one, so the BC chain of   a further run raises every input at once and
+                 TH23 and the BCD chains of TH34w2 never         lowers all but the remaining one, and the
+                 released.                                       worst run gives the window. TH22 is unchanged.
+V2     serious   The margins run would fail on the known         Fixed. The redrawn ``fc_th22_1`` passes the
+                 release miss of ``fc_th22_1``, and pending      release window at every corner, the pending
+                 rows still called the benches unwritten.        rows say what is built, and the window
+                                                                 benches are committed with their entries.
+V3     minor     The hold figure was the least current that      Fixed. The bench prints the greatest current
+                 flipped the gate, the upper end of its 2%       at which the gate held.
+                 bracket.
+V4     minor     A window below the search range prints its      Kept. The bound is a lower bound on the
+                 bound as a margin.                              margin, so a row cannot pass on it falsely,
+                                                                 and the command log says "at most". The
+                                                                 datasheets do not give the windows yet
+                                                                 (pending row).
+V5     minor     ``step_ns`` of the new gates comes from         Open, in ``signoff/pending`` with the
+                 schematic capacitance, and extracted wiring     extracted figures. All four planted faults
+                 lengthens the drift.                            are caught with the present steps.
+V6     minor     The three- and four-deep reset stacks keep      Open, in ``signoff/pending``. The sizing
+                 1.12 um instead of being widened by depth.      reports give what widening would buy.
+V7     minor     The generated bench entries were not compared   Fixed. Both files are ``[[rebuilt]]`` items
+                 with a rebuild.                                 of the main configuration.
+=====  ========  ==============================================  ==============================================

@@ -34,9 +34,28 @@ The whole of ``make test`` takes about 5 minutes on 2 cores, well inside the
 60 minutes. The characterisation grows with the cell count, at about 3 s of
 one core for each arc and corner, and is the step to watch as the library
 grows. The logic check with its long held-state steps (93 us for
-``fc_th22_1``) takes under 20 s. The sequence configuration ran its logic
-check on every DATA/NULL sequence of the four threshold gates in 12 s on 8
-cores (2026-12-20, ``signoff run signoff/sequences.toml --only logic``).
+``fc_th22_1``) takes under 20 s.
+
+Sequences and planted faults
+----------------------------
+
+With six threshold gates and four planted faults, the sequence configuration
+and the faults check were timed on their own, on 8 cores and on 2
+(``taskset -c 0,1``), on 2026-12-20 at commit ``74bf028``. Other jobs kept the
+load average between 2 and 5, so these too are upper bounds.
+
+==============================================  =======  =======
+Run                                             8 cores  2 cores
+==============================================  =======  =======
+``signoff run signoff/sequences.toml            61 s     122 s
+--only logic`` (166 DATA/NULL cycles)
+``signoff run signoff/flightcells.toml          162 s    287 s
+--only faults`` (four faults)
+==============================================  =======  =======
+
+Each fault rebuilds one cell and runs the check that must catch it on a copy
+of the project, so the faults check grows with the number of faults rather
+than with the library.
 
 On a quiet machine the characteriser's own run of 2026-12-19 took 9 s on 8
 cores and 27 s on 2 for the three cells with inputs then listed, and the

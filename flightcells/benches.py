@@ -50,7 +50,8 @@ def rows(cell):
     if cell.kind != "threshold":
         raise BenchError(f"{cell.name} is not a threshold gate")
     found = [Row(f"hold_{cell.name}", f"hold_{cell.name}", "hold_ua", "min", 5, "uA",
-                 "least DC current into or out of a storage node, in any held state, that flips the gate",
+                 "greatest DC current into or out of a storage node, in the weakest held state, that the gate "
+                 "still holds, one 2% step below the least that flips it",
                  ("tt", "ss", "fs"))]
     nodes = ["z", "x"] if cell.topology == "proposed" else ["z"]
     for node in nodes:

@@ -24,10 +24,13 @@ BAND = 0.1
 POWER = ("VDD", "VSS")
 OUTPUT = "Z"
 
-# The largest step sits just short of STEP, because with STEP itself ngspice
+# Every ramp corner is a breakpoint of its PWL source, so the largest step only
+# paces the quiet stretches. At 10 ps the release windows of fc_th22_1 (sf
+# -40 C) and fcs_th23_1 (tt) came out as at 1 ps to 0.1 ps, in a quarter of the
+# time (runs of 2026-12-20). It stays clear of a whole STEP, with which ngspice
 # often ends a run a rounding error short of the stop time and then rejects
 # that last step as too small.
-MAX_STEP = 0.999 * STEP
+MAX_STEP = 9.999e-12
 
 # wait after the last ramp, some four time constants of a drive-1 output at
 # ss on top of 2 ns, so that a slow fight for the storage node shows in Z
@@ -43,6 +46,27 @@ MeasureError = measure.MeasureError
 
 # the case file's cases name sf at -40 C plain sf
 CORNERS = dict(grid.BENCH_CORNERS, sf=grid.BENCH_CORNERS["sf_m40"])
+
+
+def corner_of(corner):
+    """A corner named in CORNERS, or a grid.SignoffCorner, whose header then holds the models."""
+    if isinstance(corner, grid.SignoffCorner):
+        return corner
+    if isinstance(corner, str) and corner in CORNERS:
+        return CORNERS[corner]
+    raise CaseError(f"no corner {corner!r}; known are {', '.join(CORNERS)} or a corner of signoff")
+
+
+def corner_name(corner):
+    return corner.name if isinstance(corner, grid.SignoffCorner) else corner
+
+
+def model_lines(corner):
+    """Models and temperature of a deck; signoff's header also sets them for its own corner."""
+    corner = corner_of(corner)
+    if isinstance(corner, grid.SignoffCorner):
+        return [f'.include "{Path(corner.header).resolve()}"']
+    return [f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp:g}"]
 
 
 @dataclass(frozen=True)
@@ -262,7 +286,7 @@ def _pwl(events, vdd, where):
 
 
 def deck(case, cell, events, stop, probes=()):
-    corner = CORNERS[case.corner]
+    corner = corner_of(case.corner)
     stray = sorted({event.input.upper() for event in events} - {port.upper() for port in cell.inputs})
     if stray:
         raise CaseError(f"{case.name}: {cell.name} has no input {', '.join(stray)}")
@@ -271,10 +295,9 @@ def deck(case, cell, events, stop, probes=()):
         mine = [event for event in events if event.input.upper() == port.upper()]
         sources.append(f"V{port.upper()} {port.lower()} 0 {_pwl(mine, corner.vdd, case.name)}")
     return "\n".join([
-        f"* {case.name}: {cell.name}, {case.corner}, {case.load * 1e15:g} fF on Z",
-        f".lib cornerMOSlv.lib {corner.section}",
+        f"* {case.name}: {cell.name}, {corner_name(case.corner)}, {case.load * 1e15:g} fF on Z",
+        *model_lines(case.corner),
         f'.include "{cell.netlist}"',
-        f".temp {corner.temp:g}",
         ".options num_threads=1",
         f"VDD vdd 0 {corner.vdd:g}",
         "VSS vss 0 0",
@@ -349,7 +372,7 @@ def run_case(case, folder, netlists=None):
     """Both runs of one case in folder/crossing and folder/timed."""
     folder = Path(folder)
     cell = read_cell(case.cell, netlists)
-    vdd = CORNERS[case.corner].vdd
+    vdd = corner_of(case.corner).vdd
     fixed = [event for event in case.events if not event.timed]
     if expected_state(cell, fixed) != case.rising:
         raise CaseError(f"{case.name}: the fixed ramps don't leave Z {'high' if case.rising else 'low'}")

@@ -503,7 +503,8 @@ def main(argv=None, environ=None):
             found = hold(args.netlist, args.cell, corner, folder, report=print)
             print(f"binds: {found.node}, {found.state.text()}, flips at {found.current * 1e6:.4g} uA "
                   f"and holds at {found.held * 1e6:.4g} uA")
-            print(f"hold_ua = {found.current * 1e6:.4g}")
+            # the greatest current that held, so the grid step never flatters the row
+            print(f"hold_ua = {found.held * 1e6:.4g}")
         else:
             slow_z, slow_x = contention(args.netlist, args.cell, corner, folder, report=print)
             print(f"binds Z: {slow_z.text()}")

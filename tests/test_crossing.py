@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from flightcells import crossing, ngspice
+from flightcells import crossing, grid, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "crossing"
@@ -109,12 +109,36 @@ def test_ports_come_from_the_subckt_line(tmp_path):
     assert ".options num_threads=1" in text and ".lib cornerMOSlv.lib mos_tt" in text
 
 
+def test_deck_at_a_signoff_corner_takes_its_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* sf_125\n")
+    corner = grid.SignoffCorner("sf_125", "sf", 1.08, 125.0, header)
+    case = crossing.Case("probe", "fc_th22_1", corner, 1e-15, True, ())
+    text = crossing.deck(case, TH22_CELL, [ramp("A", True, 100)], 1e-9)
+    assert text.splitlines()[:2] == ["* probe: fc_th22_1, sf_125, 1 fF on Z", f'.include "{header}"']
+    assert ".lib" not in text and ".temp" not in text
+    assert "VDD vdd 0 1.08" in text and "VA a 0 PWL(0 0 9e-11 0 1.1e-10 1.08)" in text
+
+
+def test_deck_at_a_named_corner_takes_the_kit_section():
+    text = crossing.deck(release_case(), TH22_CELL, [ramp("A", True, 100)], 1e-9)
+    assert ".lib cornerMOSlv.lib mos_tt" in text and ".temp 25" in text and ".include" in text
+
+
+@pytest.mark.parametrize("corner", ["nokit", "sf_m41", None, grid.BENCH_CORNERS["tt"]])
+def test_deck_at_an_unknown_corner_fails(corner):
+    case = crossing.Case("probe", "fc_th22_1", corner, 1e-15, True, ())
+    with pytest.raises(crossing.CaseError, match="no corner"):
+        crossing.deck(case, TH22_CELL, [ramp("A", True, 100)], 1e-9)
+
+
 def test_deck_writes_probed_nodes_at_full_precision():
     text = crossing.deck(release_case(), TH22_CELL, [ramp("A", True, 100)], 1e-9, probes=("XCELL.n1",))
     assert "wrdata wave.txt v(z) v(xcell.n1)" in text
     assert text.index("set numdgt=12") < text.index("wrdata")
     step = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M)
-    assert float(step.group(3)) < crossing.STEP == float(step.group(1))
+    assert crossing.STEP == float(step.group(1))
+    assert float(step.group(3)) == crossing.MAX_STEP and float(step.group(3)) % crossing.STEP > 0
 
 
 def test_probed_waveform_needs_its_columns_in_order(tmp_path):

@@ -356,7 +356,7 @@ def test_under_signoff_the_least_hold_is_printed(tmp_path, capsys):
     code, out, err = command(tmp_path, capsys, environ=signoff_environment(tmp_path), bench="hold",
                              netlist=hold_stand_in(tmp_path, 30e-6, 20e-6))
     assert code == 0, err
-    assert 20 < ngspice.figures(out, ["hold_ua"])["hold_ua"] < 20.5
+    assert 19.5 < ngspice.figures(out, ["hold_ua"])["hold_ua"] < 20
     assert "binds: x, Z held at 0 with A high" in out
 
 
@@ -555,8 +555,8 @@ def test_contention_against_the_charge_times_of_n1_and_z(tmp_path, extracted):
     charge Z (10 fF and its wiring) and X (wiring and gates) to 90% of VDD with
     their gates fully on. Crowbar current, junctions and Miller charge are left
     out, so the run should be somewhat slower. On the extracted netlist of
-    2026-12-20 N1 took 30.3 ps by hand (11.3 fF), and Z 159.3 ps against
-    128.2 ps, X 141.0 ps against 105.4 ps.
+    2026-12-20 (the feedback inverter beside X) N1 took 31.0 ps by hand, and
+    Z 156.2 ps against 129.4 ps, X 121.0 ps against 93.6 ps.
     """
     vdd = TYPICAL.vdd
     slow_z, slow_x = margins.contention(extracted.netlist, GATE, TYPICAL, tmp_path / "run")
