@@ -19,8 +19,8 @@ the rail from the stage before, input B takes the request from the stage
 after, and an ``fc_inv_1`` on the gate's output gives the acknowledge that the
 stage before reads as its request. Every rail is thus a one-rail channel with
 its own handshake, so a bit is complete without an OR gate across its two
-rails. The sampler carries two dual-rail bits (eight TH22 gates and eight
-inverters in this release).
+rails. The sampler carries four dual-rail bits (sixteen TH22 gates and
+sixteen inverters in this release).
 
 A DATA wave on ``in0_t`` runs as follows. The first register sets as soon as
 the second stage requests DATA (its acknowledge is high while ``out0_t`` is
@@ -29,17 +29,17 @@ low), and ``ko0_t`` falls. The second register sets when the receiver raises
 ``in0_t`` returns low, the first register clears and ``ko0_t`` rises, and the
 second one clears once the receiver lowers ``ki0_t``.
 
-=====================  =========  ==================================================
-Port                   Direction  Meaning
-=====================  =========  ==================================================
-``inB_t``, ``inB_f``   input      rails of data bit B from the sender
-``koB_t``, ``koB_f``   output     acknowledge of each input rail, high for DATA
-``outB_t``, ``outB_f`` output     rails of data bit B to the receiver
-``kiB_t``, ``kiB_f``   input      the receiver's request on each output rail, high
-                                  for DATA
-``CELL_z``             output     output of a sampled gate (none in this release)
-``VDD``, ``VSS``       supply     Metal4 straps
-=====================  =========  ==================================================
+======================  =========  ==================================================
+Port                    Direction  Meaning
+======================  =========  ==================================================
+``inB_t``, ``inB_f``    input      rails of data bit B from the sender
+``koB_t``, ``koB_f``    output     acknowledge of each input rail, high for DATA
+``outB_t``, ``outB_f``  output     rails of data bit B to the receiver
+``kiB_t``, ``kiB_f``    input      the receiver's request on each output rail, high
+                                   for DATA
+``CELL_z``              output     output of a sampled gate (``fc_th23_1_z`` and so on)
+``VDD``, ``VSS``        supply     Metal4 straps
+======================  =========  ==================================================
 
 The sampler has no reset. The simulator starts every gate unknown, so the
 pytest bench holds NULL at the inputs and forces every request low once, which
@@ -114,39 +114,43 @@ holds our storage-node labels.
 The sampler of this release
 ---------------------------
 
-The figures below are from the run of make block on 2026-12-19, read from
-OpenROAD's reports after routing in ``build/block/pnr.log``.
+The figures below are from the run of ``make block`` within ``make views``
+on 2026-12-20 (commit ``74bf028``), read from OpenROAD's reports after routing
+in ``build/block/pnr.log``. The sampler now carries four dual-rail bits,
+because the widest sampled gate, TH34w2, has four inputs.
 
 ==========================  ===============================================
 Figure                      Value
 ==========================  ===============================================
-Die                         33.60 x 41.16 um (1383.0 um2)
-Core                        27.84 x 29.40 um (818.5 um2), 5 rows of 58 sites
-Cell area, fill excluded    389 um2 (``report_design_area``)
-Utilisation                 48% (``report_design_area``)
-Routed wire length          274.8 um, Metal2 131.6 um and Metal3 143.2 um
-                            (``report_wire_length -detailed_route``)
-Signal vias                 73
+Die                         52.80 x 58.80 um (3104.6 um2)
+Core                        47.04 x 47.04 um (2212.8 um2), 8 rows of 98 sites
+Cell area, fill excluded    1101 um2 (``report_design_area``)
+Utilisation                 50% (``report_design_area``)
+Routed wire length          854 um, Metal2 465 um and Metal3 388 um
+Vias                        182, 102 of them from Metal1 to Metal2
 Detailed routing            0 violations
 ==========================  ===============================================
 
-===============  =========
-Cell             Instances
-===============  =========
-``fc_th22_1``    4
-``fcs_th22_1``   4
-``fc_inv_1``     8
-``fc_tap_1``     10
-``fc_fill_4``    32
-``fc_fill_2``    9
-``fc_fill_1``    6
-Total            73
-===============  =========
+================  =========
+Cell              Instances
+================  =========
+``fc_th22_1``     8
+``fcs_th22_1``    8
+``fc_th23_1``     1
+``fcs_th23_1``    1
+``fc_th34w2_1``   1
+``fcs_th34w2_1``  1
+``fc_inv_1``      16
+``fc_tap_1``      16
+``fc_fill_4``     92
+``fc_fill_2``     8
+``fc_fill_1``     10
+Total             162
+================  =========
 
 The ``[routed]`` table of the sign-off configuration names
-``build/block/sampler.odb`` and ``build/block/sampler.gds``. In the run of
-``signoff run --only routed`` on 2026-12-19, on a copy of the configuration
-with that table added, the routed check passed: the block uses each of the
-seven row cells as now drawn, the kit's KLayout deck found no violation, and
-LVS matched 128 devices. The routed check leaves out the block's timing,
-antennas and density.
+``build/block/sampler.odb`` and ``build/block/sampler.gds``. In the main
+sign-off run of 2026-12-20 (commit ``74bf028`` with the spec benches added) the
+routed check passed: the block uses each of the eleven row cells as now drawn,
+the kit's KLayout deck found no violation, and LVS matched. The routed check
+leaves out the block's timing, antennas and density.

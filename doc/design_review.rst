@@ -12,22 +12,27 @@ Architecture review
 =====  ========  =========================================  ==========================================  ==========================================
 No.    Severity  Failing case                               Fix                                         Covered by
 =====  ========  =========================================  ==========================================  ==========================================
-DR1    serious   The proposed gate recovers N1 only         Feedback PMOS at minimum length, sized for  Now: the sizing sweep of both TH22 gates
-                 through its feedback PMOS, so a partial    recovery first. Since the second review,    (``python3 sizing/th22.py``, schematic,
-                 DATA right after NULL can latch a false    a small loop NOR drives the feedback        tt, ss, sf and fs). Later: the turnaround
-                 DATA.                                      inverter, so the output load cannot delay   bench on extracted netlists, and the ring
-                                                            the recovery.                               checks of release 2.
+DR1    serious   The proposed gate recovers N1 only         Feedback PMOS at minimum length, sized for  Now: the sizing sweeps of the TH22, TH23
+                 through its feedback PMOS, so a partial    recovery first. Since the second review,    and TH34w2 gates (schematic), and the
+                 DATA right after NULL can latch a false    a small loop NOR drives the feedback        turnaround and hold benches of
+                 DATA.                                      inverter, so the output load cannot delay   ``signoff/flightcells.toml`` (tt, ss) and
+                                                            the recovery.                               ``signoff/margins.toml`` (sf, fs) on every
+                                                                                                        extracted threshold gate, runs of
+                                                                                                        2026-12-20. Later: the ring checks of
+                                                                                                        release 2.
 DR2    serious   A one-site cell or gap notches the rings   ``fc_fill_1`` and ``fc_tap_1`` draw tie     Now: the sign-off abutment check places
                  (Act.b, pSD.b).                            Activ and pSD solid across the site. The    every pair side by side in every flip, and
                                                             block flow fills every empty site.          each cell above and below itself and a
-                                                                                                        sample of the others. Later: the guard
-                                                                                                        check's gate, ``fc_fill_1``, gate rows.
+                                                                                                        sample of the others, and the guard bench
+                                                                                                        of the sign-off checks every cell, pair
+                                                                                                        and flip, the gate, ``fc_fill_1``, gate
+                                                                                                        rows and the routed sampler.
 DR3    serious   ``fa_stage`` as the routed block lacks     The sampler stays the routed block.         Later: the sampler block.
                  row cells.
 DR4    minor     Row = false cells inherit the library      ``lef = ""`` or a block LEF.                Later: release 2 blocks.
                  LEF.
-DR5    minor     The sequence configuration was never run.  ``make signoff`` runs the main, sequence    Later: the sequence and margin
-                                                            and margin configurations.                  configurations; each has a pending row.
+DR5    minor     The sequence configuration was never run.  ``make signoff`` runs the main, sequence    Now: ``make signoff`` runs all three
+                                                            and margin configurations.                  configurations.
 DR6    serious   Pending rows and the lock fail at their    Parts not built yet have rows of the        Now: ``signoff/pending`` and a run that
                  edges.                                     project's own, keyed by release.            ends in SIGNOFF OPEN with only listed
                                                                                                         rows open.
@@ -36,13 +41,18 @@ DR8    minor     Metal2 tracks miss the pins.               Cells put a via land
                                                             of x = 0.24 + 0.48 k and y = 0.42 k.        every pin. Later: ``block/pnr.tcl`` makes
                                                                                                         its own tracks.
 DR9    serious   CI does not fit in 60 minutes.             Budgets set for 2 cores, measured.          Now: ``doc/runtime.rst``.
-DR10   serious   The set fight is worst at sf.              Set network sized against the feedback      Now: the sizing sweep at sf 1.08 V, -40 C
-                                                            PMOS at sf, -40 C and 125 C.                and 125 C. Later: the margins
-                                                                                                        configuration on extracted netlists.
+DR10   serious   The set fight is worst at sf.              Set network sized against the feedback      Now: the sizing sweeps at sf 1.08 V, -40 C
+                                                            PMOS at sf, -40 C and 125 C.                and 125 C, and the contention bench of
+                                                                                                        ``signoff/margins.toml`` at sf -40 C and
+                                                                                                        125 C on every extracted threshold gate
+                                                                                                        (slowest Z 0.28 ns, ``fc_th34w2_1`` at
+                                                                                                        sf -40 C, run of 2026-12-20).
 DR11   serious   A cut keeper passes nanosecond vectors.    Each threshold gate sets ``step_ns`` to     Now: ``step_ns`` in
-                                                            ten times its drift time at ss.             ``signoff/flightcells.toml`` from
-                                                                                                        ``doc/circuits.rst``. Later: the planted
-                                                                                                        keeper cuts.
+                                                            ten times its drift time at ss.             ``signoff/flightcells.toml`` from the
+                                                                                                        drift table of the circuits page, and the
+                                                                                                        planted keeper cuts of both topologies,
+                                                                                                        caught by logic. The steps come from
+                                                                                                        schematic capacitance (review finding V5).
 =====  ========  =========================================  ==========================================  ==========================================
 
 Second review of the plan
@@ -218,9 +228,9 @@ section, which ran every test named here.
 =====  ========  ==============================================  ==============================================
 No.    Severity  Failing case                                    Fix and cover
 =====  ========  ==============================================  ==============================================
-F1     serious   The Verilog model was checked against          Literal truth tables of every gate in
-                 ``Cell.next_z``, the function that writes it,   ``tests/test_verilog.py`` judge the Python
-                 so weights could be ignored unseen.             model, the UDP rows and the iverilog runs. A
+F1     serious   The Verilog model was checked against           Literal truth tables of every gate in
+                 ``Cell.next_z``, the function that writes       ``tests/test_verilog.py`` judge the Python
+                 it, so weights could be ignored unseen.         model, the UDP rows and the iverilog runs. A
                                                                  copy with TH34w2's weight on B fails 4 tests,
                                                                  one with weights ignored fails 7.
 F2     minor     Tests of helpers written in the test files,     Removed or made to assert on what the

@@ -47,15 +47,37 @@ load average between 2 and 5, so these too are upper bounds.
 ==============================================  =======  =======
 Run                                             8 cores  2 cores
 ==============================================  =======  =======
-``signoff run signoff/sequences.toml            61 s     122 s
---only logic`` (166 DATA/NULL cycles)
-``signoff run signoff/flightcells.toml          162 s    287 s
---only faults`` (four faults)
+sequence configuration, logic check only        61 s     122 s
+(166 DATA/NULL cycles)
+main configuration, faults check only (four     162 s    287 s
+faults)
 ==============================================  =======  =======
+
+The runs were ``signoff run signoff/sequences.toml --only logic`` and
+``signoff run signoff/flightcells.toml --only faults``.
 
 Each fault rebuilds one cell and runs the check that must catch it on a copy
 of the project, so the faults check grows with the number of faults rather
 than with the library.
+
+Spec benches
+------------
+
+The hold, contention, turnaround and release benches run once for each
+threshold gate and corner, as commands of the sign-off. The main
+configuration runs 43 of them (tt and ss, with the guard check) and the
+margins configuration 54 (sf at -40 C and 125 C, and fs). Run side by side
+on all 8 cores on 2026-12-20 (the tree of commit ``cf482e1``), the whole main sign-off
+took 540 s (1971 s of CPU) and the margins run 454 s (1627 s of CPU). Both
+shared the cores, so on 2 cores we expect about half the CPU time each, some
+16 and 14 minutes, which is what ``make test`` now spends most of its time
+on. The windows dominate: each search is up to eleven ngspice runs for every
+input choice and load. Two settings keep them in budget. The largest time
+step is 10 ps instead of 1 ps, which gave the same windows to 0.1 ps in a
+quarter of the time, and the sign-off searches 0.5 ns round the crossing in
+8 steps, so a window of more than 250 ps prints that bound after two runs.
+With 1 ps steps and a 2 ns search, four gates at tt and ss alone took 3109 s
+on 2 workers.
 
 On a quiet machine the characteriser's own run of 2026-12-19 took 9 s on 8
 cores and 27 s on 2 for the three cells with inputs then listed, and the

@@ -94,7 +94,8 @@ def spec_entries(cell, corners, configuration):
         if not here:
             continue
         lines += ["[[spec]]", f"name = {quoted(row.name)}", f"figure = {quoted(f'{row.bench}.{row.figure}')}",
-                  f"{row.bound} = {row.limit:g}", f"unit = {quoted(row.unit)}", f"about = {quoted(row.about)}"]
+                  f"{row.bound} = {row.limit:g}", f"unit = {quoted(row.unit)}",
+                  f"about = {quoted(f'{cell.name}: {row.about}')}"]
         if configuration == "margins" or len(here) < len(corners):
             lines.append("corners = [" + ", ".join(quoted(corner) for corner in here) + "]")
             lines.append("reason = " + quoted(
