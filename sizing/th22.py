@@ -362,13 +362,9 @@ def flips(gate, changes, corner, node, state, current, folder, load=LOAD):
     return (found["zend"] > vdd / 2) != bool(z_level)
 
 
-def hold_current(gate, changes, corner, node, state, folder, load=LOAD, steps=10, low=0.1e-6,
-                 high=3e-3):
-    """Bisection on a log scale. Returns the smallest flipping current and "=",
+def log_bisection(flipped, steps, low, high):
+    """Bisection on a log scale. Returns the smallest value that flips the gate and "=",
     or a bound and "<" or ">" when the gate flips at low or holds at high."""
-    def flipped(current):
-        return flips(gate, changes, corner, node, state, current, folder, load)
-
     if not flipped(high):
         return high, ">"
     if flipped(low):
@@ -380,6 +376,13 @@ def hold_current(gate, changes, corner, node, state, folder, load=LOAD, steps=10
         else:
             low = middle
     return high, "="
+
+
+def hold_current(gate, changes, corner, node, state, folder, load=LOAD, steps=10, low=0.1e-6,
+                 high=3e-3):
+    """The smallest flipping current, by log_bisection."""
+    return log_bisection(lambda current: flips(gate, changes, corner, node, state, current, folder, load),
+                         steps, low, high)
 
 
 PULSE_RISE = 10e-12
@@ -410,21 +413,8 @@ def struck(gate, changes, node, state, charge, folder):
 
 
 def critical_charge(gate, changes, node, state, folder, steps=9, low=0.01e-15, high=200e-15):
-    """Bisection on a log scale, as hold_current."""
-    def flipped(charge):
-        return struck(gate, changes, node, state, charge, folder)
-
-    if not flipped(high):
-        return high, ">"
-    if flipped(low):
-        return low, "<"
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if flipped(middle):
-            high = middle
-        else:
-            low = middle
-    return high, "="
+    """The smallest flipping charge, by log_bisection."""
+    return log_bisection(lambda charge: struck(gate, changes, node, state, charge, folder), steps, low, high)
 
 
 def node_drift(gate, changes, node, state, folder):

@@ -11,7 +11,6 @@ at its drawn width beside one widened by its depth.
 import argparse
 import dataclasses
 import datetime
-import math
 import sys
 from pathlib import Path
 
@@ -209,22 +208,8 @@ def flips(changes, corner, node, state, current, folder):
 
 
 def hold_current(changes, corner, node, state, folder, steps=10, low=0.1e-6, high=3e-3):
-    """Log bisection as in the TH22 sizing: the smallest flipping current and "=",
-    or a bound and "<" or ">"."""
-    def flipped(current):
-        return flips(changes, corner, node, state, current, folder)
-
-    if not flipped(high):
-        return high, ">"
-    if flipped(low):
-        return low, "<"
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if flipped(middle):
-            high = middle
-        else:
-            low = middle
-    return high, "="
+    """The least flipping current, by the TH22 sizing's log bisection."""
+    return th22.log_bisection(lambda current: flips(changes, corner, node, state, current, folder), steps, low, high)
 
 
 def node_drift(changes, node, state, folder):

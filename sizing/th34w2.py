@@ -12,7 +12,6 @@ import argparse
 import dataclasses
 import datetime
 import itertools
-import math
 import sys
 from pathlib import Path
 
@@ -214,22 +213,8 @@ def flips(changes, corner, node, state, current, folder, load=LOAD):
 
 
 def hold_current(changes, corner, node, state, folder, steps=10, low=0.1e-6, high=3e-3):
-    """Log bisection, as in sizing/th22.py: the least flipping current and "=",
-    or a bound and "<" or ">"."""
-    def flipped(current):
-        return flips(changes, corner, node, state, current, folder)
-
-    if not flipped(high):
-        return high, ">"
-    if flipped(low):
-        return low, "<"
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if flipped(middle):
-            high = middle
-        else:
-            low = middle
-    return high, "="
+    """The least flipping current, by the TH22 sizing's log bisection."""
+    return th22.log_bisection(lambda current: flips(changes, corner, node, state, current, folder), steps, low, high)
 
 
 def node_drift(changes, node, state, folder):
