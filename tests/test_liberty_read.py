@@ -30,8 +30,8 @@ def test_library_header(typical):
     assert typical.name == "flightcells_typ_1p20V_25C"
     assert (typical.nominal_voltage, typical.nominal_temperature) == (1.2, 25)
     assert typical.date is None
-    assert list(typical.cells) == ["fc_inv_1", "fc_th22_1", "fcs_th22_1", "fcs_th23_1", "fcs_th34w2_1",
-                                   "fc_tap_1", "fc_fill_1", "fc_fill_2", "fc_fill_4"]
+    assert list(typical.cells) == ["fc_inv_1", "fc_th22_1", "fcs_th22_1", "fc_th23_1", "fcs_th23_1", "fc_th34w2_1",
+                                   "fcs_th34w2_1", "fc_tap_1", "fc_fill_1", "fc_fill_2", "fc_fill_4"]
 
 
 def test_cell_figures(typical):

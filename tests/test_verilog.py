@@ -181,7 +181,9 @@ def test_header_and_ports():
     assert text.count("primitive fc_th22_udp") == 1
     assert "module fc_th22_1 (A, B, Z);" in text
     assert "module fc_fill_1 ();" in text and "module fc_tap_1 ();" in text
-    assert text.count("    specify\n") == 5 and text.count("    endspecify\n") == 5
+    logic = sum(1 for cell in CELLS if cell.kind in ("threshold", "inverter"))
+    assert logic == 7
+    assert text.count("    specify\n") == logic and text.count("    endspecify\n") == logic
     assert specify_block(text, "fc_inv_1") == ["(A => Z) = (0.0412, 0.0297);", "endspecify"]
     assert specify_block(text, "fc_th22_1") == ["(A => Z) = (0.1123, 0.0954);",
                                                 "(B => Z) = (0.1187, 0.1011);", "endspecify"]
