@@ -555,7 +555,7 @@ def test_contention_against_the_charge_times_of_n1_and_z(tmp_path, extracted):
     charge Z (10 fF and its wiring) and X (wiring and gates) to 90% of VDD with
     their gates fully on. Crowbar current, junctions and Miller charge are left
     out, so the run should be somewhat slower. On the extracted netlist of
-    2026-12-20 (the feedback inverter beside X) N1 took 31.0 ps by hand, and
+    2026-12-20 (the feedback inverter beside X) N1 took 31.0 ps in the hand calculation, and
     Z 156.2 ps against 129.4 ps, X 121.0 ps against 93.6 ps.
     """
     vdd = TYPICAL.vdd
@@ -581,4 +581,4 @@ def test_contention_against_the_charge_times_of_n1_and_z(tmp_path, extracted):
     for name, measured, hand in (("Z", slow_z.z, 2 * fight + z_charge), ("X", slow_x.x, 2 * fight + x_charge)):
         ratio = measured / hand
         assert HAND_BAND[0] < ratio < HAND_BAND[1], (
-            f"{name} {measured * 1e12:.1f} ps, by hand {hand * 1e12:.1f} ps (N1 {fight * 1e12:.1f} ps)")
+            f"{name} {measured * 1e12:.1f} ps, hand calculation {hand * 1e12:.1f} ps (N1 {fight * 1e12:.1f} ps)")
