@@ -348,14 +348,19 @@ def flips(gate, changes, corner, node, state, current, folder, load=LOAD):
     settle = settle_time(load)
     start = 1e-9 + settle
     a, b = held_inputs(state, vdd, settle)
-    body = gate_netlist(gate, changes) + input_sources(a, b) + [
-        f"CL z 0 {load:.4g}",
-        f"IH {ends} {pwl([(0, 0), (start, 0), (start + 1e-9, current)])}",
-    ]
+    body = gate_netlist(gate, changes) + input_sources(a, b) + [f"CL z 0 {load:.4g}"]
+    return flipped_after(f"{gate} th22 hold", corner, body, ends, current, start, z_level, state, folder)
+
+
+def flipped_after(title, corner, body, ends, current, start, z_level, state, folder):
+    """Adds the current, ramped in from start between ends, to a deck that holds a state.
+    Returns whether Z has flipped 5 ns after the ramp starts."""
+    vdd = CORNERS[corner][1]
+    body = body + [f"IH {ends} {pwl([(0, 0), (start, 0), (start + 1e-9, current)])}"]
     analysis = [f".tran 2p {start + 5e-9:.4g} 0 10p",
                 f".meas tran zend find v(z) at={start + 4.99e-9:.4g}",
                 f".meas tran zstart find v(z) at={start - 0.05e-9:.4g}"]
-    output = ngspice.run(folder, deck(f"{gate} th22 hold", corner, body, analysis))
+    output = ngspice.run(folder, deck(title, corner, body, analysis))
     found = ngspice.figures(output, ["zend", "zstart"])
     if (found["zstart"] > vdd / 2) != bool(z_level):
         raise CheckFailed(f"{state} was not reached before the current")

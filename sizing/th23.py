@@ -192,19 +192,9 @@ def flips(changes, corner, node, state, current, folder):
     """Holds the state, then ramps a DC current into a low node or out of a high
     node from 2 ns. Returns whether Z has flipped 5 ns later."""
     vdd = th22.CORNERS[corner][1]
-    level = HELD_STATES[state][0]
     ends = f"{node} 0" if node_level(node, state) else f"0 {node}"
-    start = 2e-9
-    body = netlist(changes) + sources(held_inputs(state, vdd)) + [
-        f"CL z 0 {LOAD:.4g}", f"IH {ends} {pwl([(0, 0), (start, 0), (start + 1e-9, current)])}"]
-    analysis = [f".tran 2p {start + 5e-9:.4g} 0 10p",
-                f".meas tran zend find v(z) at={start + 4.99e-9:.4g}",
-                f".meas tran zstart find v(z) at={start - 0.05e-9:.4g}"]
-    output = ngspice.run(folder, deck("th23 hold", corner, body, analysis))
-    found = ngspice.figures(output, ["zend", "zstart"])
-    if (found["zstart"] > vdd / 2) != bool(level):
-        raise CheckFailed(f"{state} was not reached before the current")
-    return (found["zend"] > vdd / 2) != bool(level)
+    body = netlist(changes) + sources(held_inputs(state, vdd)) + [f"CL z 0 {LOAD:.4g}"]
+    return th22.flipped_after("th23 hold", corner, body, ends, current, 2e-9, HELD_STATES[state][0], state, folder)
 
 
 def hold_current(changes, corner, node, state, folder, steps=10, low=0.1e-6, high=3e-3):

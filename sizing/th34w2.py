@@ -194,22 +194,11 @@ def flips(changes, corner, node, state, current, folder, load=LOAD):
     """Holds the state, then ramps a DC current into a low node or out of a
     high node. Returns whether Z has flipped 5 ns after the ramp starts."""
     vdd = CORNERS[corner][1]
-    z = state[0]
     ends = f"{node} 0" if node_level(node, state) else f"0 {node}"
     settle = th22.settle_time(load)
-    start = 1e-9 + settle
-    body = netlist(changes) + sources(held_waves(state, vdd, settle)) + [
-        f"CL z 0 {load:.4g}",
-        f"IH {ends} {pwl([(0, 0), (start, 0), (start + 1e-9, current)])}",
-    ]
-    analysis = [f".tran 2p {start + 5e-9:.4g} 0 10p",
-                f".meas tran zend find v(z) at={start + 4.99e-9:.4g}",
-                f".meas tran zstart find v(z) at={start - 0.05e-9:.4g}"]
-    output = ngspice.run(folder, deck("th34w2 hold", corner, body, analysis))
-    found = ngspice.figures(output, ["zend", "zstart"])
-    if (found["zstart"] > vdd / 2) != bool(z):
-        raise CheckFailed(f"{state_name(state)} was not reached before the current")
-    return (found["zend"] > vdd / 2) != bool(z)
+    body = netlist(changes) + sources(held_waves(state, vdd, settle)) + [f"CL z 0 {load:.4g}"]
+    return th22.flipped_after("th34w2 hold", corner, body, ends, current, 1e-9 + settle, state[0],
+                              state_name(state), folder)
 
 
 def hold_current(changes, corner, node, state, folder, steps=10, low=0.1e-6, high=3e-3):
