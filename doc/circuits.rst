@@ -276,39 +276,42 @@ least ten times the time that its slowest-drifting storage node needs to move
     t = C * 0.5 V / I
 
 where C is the node's capacitance and I the off-state leakage that discharges
-it. Both come from ngspice on the schematic at ss: I from an operating point
-with the node held by a source and the keeper cut, C from the imaginary part
-of the small-signal current at 100 MHz. Each row is the held state with the
-shortest drift.
+it. I and the schematic part of C come from ngspice on the schematic at ss: I
+from an operating point with the node held by a source and the keeper cut, C
+from the imaginary part of the small-signal current at 100 MHz. The wiring
+part of C is the sum of the capacitors on the node in the netlist of
+``signoff extract``, which is the one that the logic check simulates. Each row
+is the held state with the shortest drift.
 
-============  ====  ====================  ======  ======  ========  ==========
-Gate          Node  Held state            C (fF)  I (pA)  Drift     step_ns
-============  ====  ====================  ======  ======  ========  ==========
-fc_th22_1     N1    Z low, B high         5.65    304     9.3 us    93000
-fc_th22_1     X     Z low, A or B high    3.20    759     2.1 us
-fcs_th22_1    N     Z high, B high        6.56    869     3.8 us    44000
-fcs_th22_1    Z     Z low, A high         3.75    436     4.3 us
-fc_th23_1     N1    Z low, B high         8.20    674     6.1 us    61000
-fc_th23_1     X     Z low, an input high  3.20    759     2.1 us
-fcs_th23_1    N     Z high, C high        8.28    1080    3.8 us
-fcs_th23_1    Z     Z low, an input high  5.69    436     6.5 us    66000
-fc_th34w2_1   N1    Z low, B and C high   10.13   1030    4.9 us    50000
-fc_th34w2_1   X     Z low, an input high  3.20    759     2.1 us
-fcs_th34w2_1  N     Z high, C high        10.10   1810    2.8 us
-fcs_th34w2_1  Z     Z low, B high         7.34    436     8.4 us    85000
-============  ====  ====================  ======  ======  ========  ==========
+============  ====  ====================  ============  ===========  ======  ========  =======
+Gate          Node  Held state            Devices (fF)  Wiring (fF)  I (pA)  Drift     step_ns
+============  ====  ====================  ============  ===========  ======  ========  =======
+fc_th22_1     N1    Z low, B high         5.65          3.55         304     15.1 us   152000
+fc_th22_1     X     Z low, A or B high    3.20          1.29         759     3.0 us
+fcs_th22_1    N     Z high, B high        6.56          2.34         869     5.1 us
+fcs_th22_1    Z     Z low, A high         3.75          2.58         436     7.3 us    73000
+fc_th23_1     N1    Z low, B high         8.20          4.60         674     9.5 us    95000
+fc_th23_1     X     Z low, an input high  3.20          1.66         759     3.2 us
+fcs_th23_1    N     Z high, C high        8.28          3.85         1080    5.6 us
+fcs_th23_1    Z     Z low, an input high  5.69          4.20         436     11.3 us   114000
+fc_th34w2_1   N1    Z low, B and C high   10.13         5.31         1030    7.5 us    75000
+fc_th34w2_1   X     Z low, an input high  3.20          1.82         759     3.3 us
+fcs_th34w2_1  N     Z high, C high        10.10         5.43         1810    4.3 us
+fcs_th34w2_1  Z     Z low, B high         7.34          5.54         436     14.8 us   148000
+============  ====  ====================  ============  ===========  ======  ========  =======
 
-For example, N1 of the proposed gate: 5.65 fF times 0.5 V over 304 pA is
-9.3 us, so the step is 93 us. The static TH22 figures come from the run
-``python3 sizing/th22.py`` of 2026-12-19, and the proposed TH22's from its
-run with ``--skip-sweeps --bench drift`` of 2026-12-20 at the resized
-schematic. The static TH23 and
-TH34w2 figures come from the same drift measurement applied to their
-schematics on 2026-12-20 (every held state of TH34w2), which gave the TH22 rows again to the digit.
-The proposed TH23 and TH34w2 rows come from the runs of ``sizing/th23.py``
-and ``sizing/th34w2.py`` of 2026-12-20 on their schematics, over every held
-state. Z's capacitance
-there agrees with a hand sum of its three on-state 0.63 um hold0 gates (about
+For example, N1 of the proposed TH22: 5.65 fF of devices and 3.55 fF of
+wiring, times 0.5 V over 304 pA, is 15.1 us, so the step is 152 us. The
+static TH22 figures come from the run ``python3 sizing/th22.py`` of
+2026-12-19, and the proposed TH22's from its run with ``--skip-sweeps --bench
+drift`` of 2026-12-20 at the resized schematic. The static TH23 and TH34w2
+figures come from the same drift measurement applied to their schematics on
+2026-12-20 (every held state of TH34w2), which gave the TH22 rows again to the
+digit. The proposed TH23 and TH34w2 rows come from the runs of
+``sizing/th23.py`` and ``sizing/th34w2.py`` of 2026-12-20 on their
+schematics, over every held state. The wiring column is read from the
+extracted netlists of 2026-12-20. Z's schematic capacitance in the static
+TH23 agrees with a hand sum of its three on-state 0.63 um hold0 gates (about
 4.3 fF at 17.5 fF/um2) plus about 1.3 fF of off gates, drains and overlaps.
 ``signoff/flightcells.toml`` sets these steps.
 

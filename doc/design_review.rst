@@ -51,8 +51,8 @@ DR11   serious   A cut keeper passes nanosecond vectors.    Each threshold gate 
                                                             ten times its drift time at ss.             ``signoff/flightcells.toml`` from the
                                                                                                         drift table of the circuits page, and the
                                                                                                         planted keeper cuts of both topologies,
-                                                                                                        caught by logic. The steps come from
-                                                                                                        schematic capacitance (review finding V5).
+                                                                                                        caught by logic. The steps include the
+                                                                                                        extracted wiring of each node.
 =====  ========  =========================================  ==========================================  ==========================================
 
 Second review of the plan
@@ -354,9 +354,9 @@ V4     minor     A window below the search range prints its      Kept. The bound
                                                                  and the command log says "at most". The
                                                                  datasheets do not give the windows yet
                                                                  (pending row).
-V5     minor     ``step_ns`` of the new gates comes from         Open, in ``signoff/pending`` with the
-                 schematic capacitance, and extracted wiring     extracted figures. All four planted faults
-                 lengthens the drift.                            are caught with the present steps.
+V5     minor     ``step_ns`` of the new gates comes from         Fixed. The drift of every threshold gate
+                 schematic capacitance, and extracted wiring     adds the extracted wiring of its node, and
+                 lengthens the drift.                            the steps grew by 1.5 to 1.7 times.
 V6     minor     The three- and four-deep reset stacks keep      Open, in ``signoff/pending``. The sizing
                  1.12 um instead of being widened by depth.      reports give what widening would buy.
 V7     minor     The generated bench entries were not compared   Fixed. Both files are ``[[rebuilt]]`` items

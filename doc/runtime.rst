@@ -33,7 +33,7 @@ sequence configuration                     not timed  not timed  6 min
 The whole of ``make test`` takes about 5 minutes on 2 cores, well inside the
 60 minutes. The characterisation grows with the cell count, at about 3 s of
 one core for each arc and corner, and is the step to watch as the library
-grows. The logic check with its long held-state steps (93 us for
+grows. The logic check with its long held-state steps (152 us for
 ``fc_th22_1``) takes under 20 s.
 
 Sequences and planted faults
@@ -54,7 +54,9 @@ faults)
 ==============================================  =======  =======
 
 The runs were ``signoff run signoff/sequences.toml --only logic`` and
-``signoff run signoff/flightcells.toml --only faults``.
+``signoff run signoff/flightcells.toml --only faults``. The steps then grew by
+the extracted wiring of each storage node (1.5 to 1.7 times), and the
+sequence configuration took 107 s on 6 cores beside a faults run.
 
 Each fault rebuilds one cell and runs the check that must catch it on a copy
 of the project, so the faults check grows with the number of faults rather
