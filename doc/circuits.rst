@@ -8,7 +8,7 @@ low-power, high-speed NCL gates (section III), ``fc_th22_1``, and the static
 gate, ``fcs_th22_1``. All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at
 1.2 V, and every size below is the one in the cell's CDL, which the layout
 script reads. The sizes come from the ngspice sweeps of ``sizing/th22.py``,
-reported in ``doc/reports/sizing_th22.rst``. The output driver of each gate
+reported in "TH22 sizing". The output driver of each gate
 matches the kit's drive-1 cells (NMOS 0.74 um, PMOS 1.12 um).
 
 Proposed TH22
@@ -99,7 +99,7 @@ output inverter    MPO     Z      N1    VDD     1.12/0.13
 
 The paper's gate has 12 devices; ours has 14, the output inverter being the
 two more. The sizes are those that the output-form study chose for this form
-(doc/reports/output_forms.rst). The feedback PMOS is at minimum length, so
+("TH22 output forms"). The feedback PMOS is at minimum length, so
 that N1 recovers quickly after NULL, and the set stack is then sized to
 overpower it at sf 1.08 V, -40 C and 125 C. The set devices and the loop
 NOR's series PMOS are 1.48 um, wider than their bands, so each is drawn as two

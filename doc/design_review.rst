@@ -40,7 +40,7 @@ DR7    minor     The pulse amplitude is not the peak.       Charge is I0 (tau_fa
 DR8    minor     Metal2 tracks miss the pins.               Cells put a via landing on a cross point    Now: ``tests/test_template.py`` checks
                                                             of x = 0.24 + 0.48 k and y = 0.42 k.        every pin. Later: ``block/pnr.tcl`` makes
                                                                                                         its own tracks.
-DR9    serious   CI does not fit in 60 minutes.             Budgets set for 2 cores, measured.          Now: ``doc/runtime.rst``.
+DR9    serious   CI does not fit in 60 minutes.             Budgets set for 2 cores, measured.          Now: the runtime page.
 DR10   serious   The set fight is worst at sf.              Set network sized against the feedback      Now: the sizing sweeps at sf 1.08 V, -40 C
                                                             PMOS at sf, -40 C and 125 C.                and 125 C, and the contention bench of
                                                                                                         ``signoff/margins.toml`` at sf -40 C and
@@ -105,9 +105,9 @@ R4     serious   The static gate's hold pairs (14 devices        Kept, and measu
                  instead of 12) load Z with four hold gates and  devices needs a Metal1 join across a band whose
                  bias the comparison.                            only track already carries N. The sizing report
                                                                  gives both forms side by side.
-R5     minor     The change note miscounted the devices.         Fixed in ``doc/circuits.rst``, which lists
+R5     minor     The change note miscounted the devices.         Fixed in the circuits page, which lists
                                                                  every device.
-R6     minor     The reason for 14 tracks and its cost were not  Fixed in ``doc/template.rst``.
+R6     minor     The reason for 14 tracks and its cost were not  Fixed in the template page.
                  recorded.
 R7     serious   The larger gates (TH34w2, TH44) may not route   Open. They are the next cells to be drawn on
                  with one band track and one poly crossing, and  this template, and the layout scripts refuse
@@ -158,11 +158,11 @@ L4     serious   X held high is the softest node (10.4 fC at     Improved. The l
                                                                  study will strike N2 as well.
 L5     minor     The contention bench judges Z, which rises      Taken. The sweep reports X too, and the
                  before the loop has latched.                    pending contention row holds X to the limit.
-L6     minor     keeper_cut_proposed fails logic because N1      Taken. ``doc/circuits.rst`` says how the cut
+L6     minor     keeper_cut_proposed fails logic because N1      Taken. the circuits page says how the cut
                  loses its only pull-up, not through drift; the  gate fails. The logic run with its long steps
                  long step has not been timed.                   is timed once the Liberty exists.
 L7     serious   The specification's text still puts Z in the    Open. The deviation is recorded here, in
-                 loop, names N1 and Z as storage nodes and       ``doc/circuits.rst`` and as a pending row; the
+                 loop, names N1 and Z as storage nodes and       the circuits page and as a pending row; the
                  counts 12 devices, so a guard check written to  specification is not the project's to edit.
                  it would find one label in fc_th22_1.
 L8     minor     The guard check will need storage pairs per     Taken into the guard check's pending row.
@@ -196,12 +196,12 @@ M1     serious   The proposed gate loses to the static gate on   Recorded, and o
                                                                  path is a candidate for study.
 M2     serious   The specification still describes the paper's   Open, as L7, with a pending row. The
                  output and names N1 and Z.                      specification is not the project's to edit.
-M3     minor     The output inverter trips about 20 mV below     Fixed in ``doc/circuits.rst``: the margin is a
+M3     minor     The output inverter trips about 20 mV below     Fixed in the circuits page: the margin is a
                  the loop NOR, so "by construction" was too      matter of timing, and the extracted
                  strong.                                         turnaround run at 1 fF is the proof.
 M4     serious   The contention limit cannot be met at 300 fF    Open. Noted in the contention bench's pending
                  by any drive-1 gate: Z needs 2.0 to 3.2 ns.     row: the bench must state its load.
-M5     minor     The keeper-cut text described the wrong         Fixed in ``doc/circuits.rst``.
+M5     minor     The keeper-cut text described the wrong         Fixed in the circuits page.
                  failure.
 M6     minor     L1 quoted the wrong margin range.               Fixed (99 to 157 ps).
 M7     minor     The critical charges were given without their   Taken: the figures above are at 10 fF. At 1 fF
@@ -210,8 +210,8 @@ M7     minor     The critical charges were given without their   Taken: the figu
                                                                  (Z high) and 39 fC (Z low) but cannot flip.
                                                                  The hardening study strikes Z in both gates.
 M8     minor     The logic check's 178 us steps have not been    Open until the Liberty exists; then it is
-                 timed on extracted netlists.                    timed in ``doc/runtime.rst``.
-M9     minor     The proposed gate was drawn as blocks only.     Fixed: ``doc/circuits.rst`` draws every device
+                 timed on extracted netlists.                    timed in the runtime page.
+M9     minor     The proposed gate was drawn as blocks only.     Fixed: the circuits page draws every device
                                                                  of both gates.
 =====  ========  ==============================================  ==============================================
 
