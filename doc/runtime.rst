@@ -30,10 +30,17 @@ sign-off, main configuration               52.4 s     87.4 s     24 min
 sequence configuration                     not timed  not timed  6 min
 =========================================  =========  =========  ===========
 
-The whole of ``make test`` takes about 5 minutes on 2 cores, well inside the
-60 minutes. The characterisation grows with the cell count, at about 3 s of
-one core for each arc and corner, and is the step to watch as the library
-grows. The logic check with its long held-state steps (152 us for
+With four cells and no spec benches, the whole of ``make test`` took about
+5 minutes on 2 cores. With eleven cells and the spec benches in both
+configurations, ``.ci/run`` on a clean clone took 2346 s (39 minutes) on 2
+cores (``taskset -c 0,1``, other jobs on the other cores) at commit
+``45f445d`` on 2026-12-20. Of that, the main sign-off's spec check took 805 s
+and the margins run 760 s. Pytest failed in that run on a test-case Liberty
+that lacked the new cells (fixed at ``79b1833``), and every sign-off run
+still ran to its end. The logic steps grew afterwards by 1.5 to 1.7 times,
+which adds a few minutes to the logic checks. The spec benches are now the
+step to watch, ahead of the characterisation, which grows at about 3 s of one
+core for each arc and corner. The logic check with its long held-state steps (152 us for
 ``fc_th22_1``) takes under 20 s.
 
 Sequences and planted faults
