@@ -428,8 +428,7 @@ def node_drift(gate, changes, node, state, folder):
     move it. The inner node is measured on a copy of the schematic with its
     keeper cut. X and Z keep their NOR or inverter, so for them we take the
     current of its off half."""
-    corner = "ss"
-    vdd = CORNERS[corner][1]
+    vdd = CORNERS["ss"][1]
     high = HELD_STATES[state][1]
     level = node_level(gate, node, state)
     inputs = [f"VA a 0 {vdd if high == 'a' else 0}", f"VB b 0 {vdd if high == 'b' else 0}"]
@@ -439,12 +438,19 @@ def node_drift(gate, changes, node, state, folder):
     else:
         body = gate_netlist(gate, changes, path=cut_keeper(gate, folder))
         leak = "i(VH)"
-    body += inputs + [f"VH {node} 0 DC {level * vdd} AC 1"]
+    return held_node(f"{gate} th22 drift", body + inputs, node, level, leak, folder)
+
+
+def held_node(title, body, node, level, leak, folder):
+    """Holds the node at its level by VH at ss. Returns its capacitance, from the
+    imaginary part of the AC current at 100 MHz, and the current that leak names."""
+    vdd = CORNERS["ss"][1]
+    body = body + [f"VH {node} 0 DC {level * vdd} AC 1"]
     analysis = [".control", "op",
                 f"let leak = abs({leak})", "echo leak = $&leak",
                 "ac lin 1 1e8 1e8", "let cap = abs(imag(i(VH)))/(2*pi*1e8)",
                 "echo cap = $&cap", ".endc"]
-    output = ngspice.run(folder, deck(f"{gate} th22 drift", corner, body, analysis))
+    output = ngspice.run(folder, deck(title, "ss", body, analysis))
     found = ngspice.figures(output, ["leak", "cap"])
     return found["cap"], found["leak"]
 

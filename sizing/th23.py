@@ -205,8 +205,7 @@ def hold_current(changes, corner, node, state, folder, steps=10, low=0.1e-6, hig
 def node_drift(changes, node, state, folder):
     """Capacitance and leakage of a node held by VH at ss, as in the TH22 sizing:
     N1 with the keeper cut, X through the current of its NOR's off half."""
-    corner = "ss"
-    vdd = th22.CORNERS[corner][1]
+    vdd = th22.CORNERS["ss"][1]
     high = HELD_STATES[state][1]
     level = node_level(node, state)
     inputs = [f"V{name.upper()} {name} 0 {vdd if name == high else 0}" for name in INPUTS]
@@ -216,12 +215,7 @@ def node_drift(changes, node, state, folder):
     else:
         body = netlist(changes, cut=True)
         leak = "i(VH)"
-    body += inputs + [f"VH {node} 0 DC {level * vdd} AC 1"]
-    analysis = [".control", "op", f"let leak = abs({leak})", "echo leak = $&leak",
-                "ac lin 1 1e8 1e8", "let cap = abs(imag(i(VH)))/(2*pi*1e8)", "echo cap = $&cap", ".endc"]
-    output = ngspice.run(folder, deck("th23 drift", corner, body, analysis))
-    found = ngspice.figures(output, ["leak", "cap"])
-    return found["cap"], found["leak"]
+    return th22.held_node("th23 drift", body + inputs, node, level, leak, folder)
 
 
 def null_delay(changes, corner, folder):

@@ -210,8 +210,7 @@ def node_drift(changes, node, state, folder):
     """Capacitance and leakage of a node held by VH at ss, as in sizing/th22.py.
     N1 is measured with the feedback inverter cut from it, X as the current of
     the loop NOR's off half."""
-    corner = "ss"
-    vdd = CORNERS[corner][1]
+    vdd = CORNERS["ss"][1]
     level = node_level(node, state)
     inputs = [f"V{name.upper()} {name} 0 {vdd if name in state[1] else 0}" for name in INPUTS]
     if node == "x":
@@ -220,12 +219,7 @@ def node_drift(changes, node, state, folder):
     else:
         body = netlist(changes, cut=True)
         leak = "i(VH)"
-    body += inputs + [f"VH {node} 0 DC {level * vdd} AC 1"]
-    analysis = [".control", "op", f"let leak = abs({leak})", "echo leak = $&leak",
-                "ac lin 1 1e8 1e8", "let cap = abs(imag(i(VH)))/(2*pi*1e8)", "echo cap = $&cap", ".endc"]
-    output = ngspice.run(folder, deck("th34w2 drift", corner, body, analysis))
-    found = ngspice.figures(output, ["leak", "cap"])
-    return found["cap"], found["leak"]
+    return th22.held_node("th34w2 drift", body + inputs, node, level, leak, folder)
 
 
 def drain_capacitance(folder):
