@@ -15,7 +15,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from flightcells import grid, library, ngspice
+from flightcells import crossing, grid, library, ngspice
 
 BENCHES = ("hold", "contention")
 
@@ -74,17 +74,18 @@ class Corner:
 
 
 def corner_from(environ, name=None):
-    """A named bench corner, or the one that signoff runs the command at."""
+    """A named bench corner, or the one that signoff runs the command at, with the
+    model lines that the window benches use too."""
     if name is not None:
         if name not in grid.BENCH_CORNERS:
             raise MarginError(f"no bench corner {name!r}; known are {', '.join(grid.BENCH_CORNERS)}")
-        bench = grid.BENCH_CORNERS[name]
-        return Corner(name, bench.vdd, (f".lib cornerMOSlv.lib {bench.section}", f".temp {bench.temp:g}"))
-    try:
-        found = grid.signoff_corner(environ)
-    except grid.GridError as error:
-        raise MarginError(f"{error}; give --corner outside signoff") from None
-    return Corner(found.name, found.vdd, (f'.include "{found.header.resolve()}"',))
+        found = name
+    else:
+        try:
+            found = grid.signoff_corner(environ)
+        except grid.GridError as error:
+            raise MarginError(f"{error}; give --corner outside signoff") from None
+    return Corner(crossing.corner_name(found), crossing.corner_of(found).vdd, tuple(crossing.model_lines(found)))
 
 
 # the gate and its netlist
