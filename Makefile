@@ -9,7 +9,7 @@ TYPICAL_LIB = lib/flightcells_typ_1p20V_25C.lib
 SLOW_LIB = lib/flightcells_slow_1p08V_125C.lib
 
 .PHONY: all gds lef lib kit comparison verilog datasheets block sequences benches guard extract views bands test \
-	pytest signoff signoff-main signoff-sequences signoff-margins clean
+	pytest sidestates signoff signoff-main signoff-sequences signoff-margins clean
 
 all: gds lef lib verilog datasheets block comparison sequences benches
 
@@ -101,6 +101,10 @@ bands: gds
 pytest: lib kit
 	$(PYTHON) -m pytest -q
 
+# the committed Liberty against every side state of every arc
+sidestates: lib
+	$(PYTHON) -m flightcells.sidestates $(BUILD)/sidestates
+
 # the whole library, the logic check on every DATA/NULL sequence, and the
 # spec benches at the skewed corners
 signoff: signoff-main signoff-sequences signoff-margins
@@ -114,7 +118,7 @@ signoff-sequences: all
 signoff-margins: all
 	$(SIGNOFF) run signoff/margins.toml --only spec
 
-test: pytest signoff
+test: pytest sidestates signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -411,6 +411,16 @@ class Cell:
                                f"(when {whens}), so the arc's own is not clear")
         return holding[0].tables[kind]
 
+    def greatest(self, output, related, kind, transition, load):
+        """The greatest value at one point of the `kind` tables from related to output.
+
+        STA takes this where no case tells the arcs' `when` apart.
+        """
+        arcs = [arc for arc in self.arcs(output) if arc.related == related and kind in arc.tables]
+        if not arcs:
+            raise LibertyError(f"{self.group.where}: no {kind} table from {related} to {output}")
+        return max(arc.tables[kind].at(transition, load) for arc in arcs)
+
     def powers(self, output):
         """Every internal_power group on an output pin, as arcs of rise_power and fall_power."""
         found = []
