@@ -362,3 +362,45 @@ V6     minor     The three- and four-deep reset stacks keep      Open, in ``sign
 V7     minor     The generated bench entries were not compared   Fixed. Both files are ``[[rebuilt]]`` items
                  with a rebuild.                                 of the main configuration.
 =====  ========  ==============================================  ==============================================
+
+Review of one timing arc per side state
+---------------------------------------
+
+The architecture gave each timing arc the ``when`` of its slowest side state,
+and the characteriser ranked the side states by the sum of their delays at
+three grid points. STA applies an arc whatever its ``when``, so a side state
+that was slower at other points had no table (``fc_th23_1`` C to Z rise with A
+high and B low, up to 14% slower). The characteriser now writes one arc for
+each side state, and ``make sidestates`` holds the greatest table of each input
+and output edge against every side state. A review given only the requirements
+and the change read the diff, ran the unit tests of the touched files and
+compared the old and the new Liberty in Python. It ran no make, sign-off or
+characterisation. It found no major fault and confirmed that every arc, power
+group, leakage state and capacitance of the old Liberty is unchanged.
+
+=====  ========  ==============================================  ==============================================
+No.    Severity  Finding                                         Outcome
+=====  ========  ==============================================  ==============================================
+R1     minor     The runtime page had no figure for the new      Fixed. The page gives both on 8 and 2 cores.
+                 check, and the characterisation grew.
+R2     minor     The ngspice case on the one-arc Liberty         Fixed. It asserts the transition too.
+                 asserted the delay only.
+R3     minor     The greatest of two tables was not tested for   Fixed, in both orders, for delay and
+                 transition, nor in both orders.                 transition.
+R4     minor     The comparison took the greatest arc without    Fixed. Arcs of one input and output edge must
+                 refusing garbled results.                       start on one input edge with distinct
+                                                                 ``when``.
+R5     minor     No test that each side state's figures land     Fixed, a test of the characteriser's assembly
+                 under its own ``when``.                         with unequal figures for every state.
+R6     note      The check passed with nothing to check, and     Fixed. Both are refused.
+                 ignored a Liberty for a corner it did not run.
+R7     minor     The rule was written out in four places, and    Fixed. The README and the module give it.
+                 some wording broke the house style.
+R8     note      The datasheet sentence said that an arc         Fixed. It says that each ``when`` names one
+                 applies under its ``when``.                     side state and STA takes the greatest arc.
+R9     note      The check shares its side-state list and decks  Kept. It guards the tables that STA reads,
+                 with the characteriser, so it cannot find a     and the unit tests of the characteriser pin
+                 fault in either.                                the side-state lists of each gate.
+R10    note      The passing report was older than the           Fixed. The check was run again on the
+                 committed Liberty.                              committed files.
+=====  ========  ==============================================  ==============================================

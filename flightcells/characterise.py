@@ -3,9 +3,13 @@
 The held states run first: each is reached from a rail state that the cell can
 hold only one way and rests until every node has settled, which gives the
 leakage from every source and the node voltages. Each timing arc then gets one
-deck a corner with one tran a grid point, starting from those voltages as
-nodesets, so that its operating point is the held state itself. The waveforms
-are measured in Python, and each cell and corner gets one JSON file of results.
+deck a corner for every side state in which its pin makes its output edge, with
+one tran a grid point, starting from that state's voltages as nodesets, so that
+its operating point is the held state itself. Every side state becomes an arc
+of its own, whose `when` names that state. STA takes the greatest of an input's
+arcs, so its tables cover whichever side state is slowest at each point. The
+waveforms are measured in Python, and each cell and corner gets one JSON file
+of results.
 """
 
 import argparse
@@ -22,7 +26,7 @@ from . import grid, library, measure, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
 SUPPLIES = ("VDD", "VSS")
-FORMAT = 1
+FORMAT = 2
 
 # A run starts either from a held state whose node voltages are known, or from
 # a rail state: then the side inputs move first and the cell rests before the
@@ -36,9 +40,6 @@ EDGE_AT = 20e-6
 # after the pin's ramp a point runs on for a microsecond, so that the energy
 # takes in the slow settling of those nodes too
 TAIL = 1e-6
-
-# the grid points that rank the side states of an arc, as (transition, load) indices
-SCREEN = ((0, 0), (1, 1), (4, 4))
 
 # input ramp of the capacitance runs, with the least load on the output
 CAPACITANCE_TRANSITION_NS = grid.TRANSITIONS_NS[-1]
@@ -488,7 +489,8 @@ def timing_stimulus(cell, arc, state, transition_ns, load_pf, settled=()):
     return Stimulus(start, state.values, arc.pin, ramp, load_pf * 1e-12, settled)
 
 
-def _arc_when(cell, arc, state, count):
+def arc_when(cell, arc, state, count):
+    """The `when` of an arc from one of its count side states: none for a combinational cell's only one."""
     if cell.kind != "threshold" and count == 1:
         return None
     return condition(cell, state.values, skip=arc.pin)
@@ -502,30 +504,14 @@ def arc_tables(cell, netlist, corner, folder, arc, state, points, settled=()):
     return [timing_point(cell, corner, arc, stimulus, wave) for stimulus, wave in zip(stimuli, waves, strict=True)]
 
 
-def arc_task(cell, netlist, corner, folder, arc, candidates, points, settled):
-    """The slowest side state of an arc, the screening delays, and its figures at every point.
+def arc_task(cell, netlist, corner, folder, arc, state, points, settled):
+    """Figures of one arc from one side state at every point, run from the state's settled voltages.
 
-    settled maps each held state to its node voltages. Several side states are
-    ranked in one run from their rail states at a few grid points; the grid
-    itself then runs from the chosen state's settled voltages.
+    settled maps each held state to its node voltages.
     """
-    screened = {}
-    if len(candidates) > 1:
-        stimuli, keys = [], []
-        for state in candidates:
-            for i, j in SCREEN:
-                stimuli.append(timing_stimulus(cell, arc, state, grid.TRANSITIONS_NS[i], grid.LOADS_PF[j]))
-                keys.append(state)
-        waves = simulate(cell, netlist, corner, folder / "screen", f"{arc.name} side states", stimuli)
-        for state, stimulus, wave in zip(keys, stimuli, waves, strict=True):
-            screened.setdefault(state, []).append(timing_point(cell, corner, arc, stimulus, wave)[0])
-        chosen = measure.slowest(screened)
-    else:
-        chosen = candidates[0]
-    if chosen not in settled:
-        raise CharacteriseError(f"{cell.name}: no settled voltages of {condition(cell, chosen.values, z=chosen.z)}")
-    figures = arc_tables(cell, netlist, corner, folder / "grid", arc, chosen, points, settled[chosen])
-    return chosen, screened, figures
+    if state not in settled:
+        raise CharacteriseError(f"{cell.name}: no settled voltages of {condition(cell, state.values, z=state.z)}")
+    return arc_tables(cell, netlist, corner, folder, arc, state, points, settled[state])
 
 
 def capacitance_task(cell, netlist, corner, folder):
@@ -580,8 +566,10 @@ class Job:
         runs = self.folder / "runs"
         found = {}
         for arc, candidates in self.arcs.items():
-            found[("arc", arc)] = (lambda arc=arc, candidates=candidates: arc_task(
-                self.cell, self.netlist, self.corner, runs / arc.name, arc, candidates, self.points, settled))
+            for number, state in enumerate(candidates):
+                found[("arc", arc, state)] = (lambda arc=arc, state=state, number=number: arc_task(
+                    self.cell, self.netlist, self.corner, runs / f"{arc.name}{number}", arc, state,
+                    self.points, settled))
         found[("capacitance",)] = lambda: capacitance_task(self.cell, self.netlist, self.corner,
                                                           runs / "capacitance")
         return found
@@ -607,20 +595,18 @@ class Job:
             "arcs": [],
         }
         for arc, candidates in self.arcs.items():
-            chosen, screened, figures = outcomes[("arc", arc)]
-            results["arcs"].append({
-                "pin": arc.pin,
-                "input": "rise" if arc.input_rising else "fall",
-                "output": "rise" if arc.output_rising else "fall",
-                "when": _arc_when(cell, arc, chosen, len(candidates)),
-                "state": condition(cell, chosen.values, z=chosen.z),
-                "side_states": [{"when": condition(cell, state.values, skip=arc.pin),
-                                 "screen_delay_ns": [d * 1e9 for d in screened.get(state, [])]}
-                                for state in candidates],
-                "delay_ns": _table(self.points, [figure[0] * 1e9 for figure in figures]),
-                "transition_ns": _table(self.points, [figure[1] * 1e9 for figure in figures]),
-                "energy_pj": _table(self.points, [figure[2] * 1e12 for figure in figures]),
-            })
+            for state in candidates:
+                figures = outcomes[("arc", arc, state)]
+                results["arcs"].append({
+                    "pin": arc.pin,
+                    "input": "rise" if arc.input_rising else "fall",
+                    "output": "rise" if arc.output_rising else "fall",
+                    "when": arc_when(cell, arc, state, len(candidates)),
+                    "state": condition(cell, state.values, z=state.z),
+                    "delay_ns": _table(self.points, [figure[0] * 1e9 for figure in figures]),
+                    "transition_ns": _table(self.points, [figure[1] * 1e9 for figure in figures]),
+                    "energy_pj": _table(self.points, [figure[2] * 1e12 for figure in figures]),
+                })
         capacitance = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
         cases = []
         for pin, rising, state, value in outcomes[("capacitance",)]:

@@ -56,7 +56,7 @@ class Figures:
     rise_pin: str
     fall: float             # ns, slowest falling-output arc
     fall_pin: str
-    energy: float           # fJ, the greatest sum of a pin's rising and falling arcs
+    energy: float           # fJ, the greatest sum of a pin's greatest rising and falling arcs
     energy_pin: str
     leakage: float          # pW, mean over the states
     states: int
@@ -122,12 +122,17 @@ def arcs_of(results, pin=None, output=None):
 
 
 def arc_figure(results, pin, output, table):
-    """One table's value at the stated point, of the one arc from pin with this output edge."""
+    """One table's greatest value at the stated point over the arcs (side states) from pin with this output edge."""
     found = arcs_of(results, pin, output)
-    if len(found) != 1:
-        raise ComparisonError(f"{results['cell']}: {len(found)} arcs from {pin} with a {output} output, "
-                              f"where one was looked for")
-    return at_stated(found[0], table, arc_name(results, found[0]))
+    if not found:
+        raise ComparisonError(f"{results['cell']}: no arc from {pin} with a {output} output")
+    if len({arc.get("input") for arc in found}) != 1:
+        raise ComparisonError(f"{results['cell']}: arcs from {pin} with a {output} output start on both "
+                              f"input edges")
+    whens = [arc.get("when") for arc in found]
+    if len(set(whens)) != len(whens):
+        raise ComparisonError(f"{results['cell']}: two arcs from {pin} with a {output} output have the same when")
+    return max(at_stated(arc, table, arc_name(results, arc)) for arc in found)
 
 
 def slowest(results, output):
@@ -140,7 +145,7 @@ def slowest(results, output):
 
 
 def cycle_energies(results):
-    """fJ of each input pin's rising-output arc plus its falling-output arc."""
+    """fJ of each input pin's greatest rising-output arc plus its greatest falling-output arc."""
     if not results["inputs"]:
         raise ComparisonError(f"{results['cell']} has no input")
     return {pin: sum(arc_figure(results, pin, output, "energy_pj") for output in EDGES) * 1e3
@@ -292,8 +297,8 @@ def intro(corners):
         f"out of the rising-output arc only, while the kit's tables split the energy between the edges in "
         f"their own way. The energy here is therefore the sum of the rising-output and the falling-output "
         f"arc of one input pin, the internal energy of a full cycle on that pin, for the pin with the "
-        f"larger sum. Leakage is the mean over the cell's states of the power drawn from VDD and from "
-        f"every input.",
+        f"larger sum. Where a pin has an arc for each side state, the greatest of each edge is taken. "
+        f"Leakage is the mean over the cell's states of the power drawn from VDD and from every input.",
     ]
     return text
 

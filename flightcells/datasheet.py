@@ -269,8 +269,8 @@ def source(libraries):
 def side_states(cell, library):
     view = library.cell(cell.name)
     if any(arc.when for output in cell.outputs for arc in view.arcs(output)):
-        return (" Each arc applies under its ``when``, and its figures are those of the slowest "
-                "side state that the ``when`` allows.")
+        return (" Each arc's ``when`` names one side state of the other inputs. For each output "
+                "edge, STA takes the greatest of an input's arcs.")
     return ""
 
 

@@ -119,10 +119,11 @@ def check(cell, results, corner):
     if (tuple(results.get("transitions_ns", ())) != grid.TRANSITIONS_NS
             or tuple(results.get("loads_pf", ())) != grid.LOADS_PF):
         raise LibertyError(f"{where} use another grid")
-    wanted = {(arc.pin, arc.input_rising, arc.output_rising) for arc in characterise.arcs(cell)}
+    wanted = {(arc.pin, arc.input_rising, arc.output_rising, characterise.arc_when(cell, arc, state, len(states)))
+              for arc, states in characterise.arcs(cell).items() for state in states}
     found = {}
     for arc in results["arcs"]:
-        key = (arc.get("pin"), arc.get("input") == "rise", arc.get("output") == "rise")
+        key = (arc.get("pin"), arc.get("input") == "rise", arc.get("output") == "rise", arc.get("when"))
         if key in found:
             raise LibertyError(f"{where} hold the arc {_arc_name(key)} twice")
         for table in ("delay_ns", "transition_ns", "energy_pj"):
@@ -134,8 +135,8 @@ def check(cell, results, corner):
         if cell.kind == "threshold" and not arc.get("when"):
             raise LibertyError(f"{where}: arc {_arc_name(key)} of a threshold gate has no when")
         found[key] = arc
-    missing = sorted(wanted - set(found))
-    extra = sorted(set(found) - wanted)
+    missing = sorted(wanted - set(found), key=str)
+    extra = sorted(set(found) - wanted, key=str)
     if missing or extra:
         raise LibertyError(f"{where}: " + "; ".join(
             part for part in (_list("no arc", missing), _list("arcs the cell does not have", extra)) if part))
@@ -150,8 +151,9 @@ def check(cell, results, corner):
 
 
 def _arc_name(key):
-    pin, input_rising, output_rising = key
-    return f"{pin} {'rise' if input_rising else 'fall'} to {'rise' if output_rising else 'fall'}"
+    pin, input_rising, output_rising, when = key
+    return (f"{pin} {'rise' if input_rising else 'fall'} to {'rise' if output_rising else 'fall'}"
+            + (f" when {when}" if when else ""))
 
 
 def _list(label, keys):

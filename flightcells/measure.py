@@ -104,17 +104,3 @@ def delay_and_slew(times, driven, output, vdd, input_rising, output_rising, afte
     t20, t50, t80 = edge(times, output, vdd, output_rising, after)
     return t50 - t_in, abs(t80 - t20)
 
-
-def slowest(candidates):
-    """The key whose delays add up to the most; candidates maps a key to a list of delays."""
-    if not candidates:
-        raise MeasureError("no side state to choose from")
-    totals = {}
-    for key, delays in candidates.items():
-        if not delays or not all(math.isfinite(delay) for delay in delays):
-            raise MeasureError(f"side state {key!r} has no usable delay")
-        totals[key] = sum(delays)
-    lengths = {len(delays) for delays in candidates.values()}
-    if len(lengths) != 1:
-        raise MeasureError("the side states were measured at different numbers of points")
-    return max(totals, key=lambda key: totals[key])

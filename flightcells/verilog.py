@@ -4,8 +4,9 @@ Every distinct threshold function becomes one sequential UDP with
 hysteresis, and each threshold cell wraps its UDP. A table row is written
 for every input combination over 0, 1 and x from every current state. An x
 input gives x unless every way of resolving the x's reaches the same Z.
-Each arc's specify delay is read from the typical Liberty at the stated
-point of grid.py: the rise from cell_rise, the fall from cell_fall.
+Each input's specify delay is read from the typical Liberty at the stated
+point of grid.py: the rise from cell_rise, the fall from cell_fall, each the
+greatest of the input's arcs, one for each side state.
 """
 
 import itertools
@@ -74,7 +75,11 @@ def udp(cell):
 
 
 def cell_delays(liberty, cell):
-    """(related, output, rise, fall) in ns for every arc of one cell."""
+    """(related, output, rise, fall) in ns for every input of one cell.
+
+    Each is the greatest of the input's arcs for that output edge at the stated
+    point, as STA takes them where no case tells their `when` apart.
+    """
     view = liberty.cell(cell.name)
     arcs = []
     for output in cell.outputs:
@@ -85,7 +90,7 @@ def cell_delays(liberty, cell):
         for related in cell.inputs:
             edges = []
             for kind in ("cell_rise", "cell_fall"):
-                value = view.table(output, related, kind).at(grid.STATED_TRANSITION_NS, grid.STATED_LOAD_PF)
+                value = view.greatest(output, related, kind, grid.STATED_TRANSITION_NS, grid.STATED_LOAD_PF)
                 if value <= 0:
                     raise LibertyError(f"{liberty.path}: {cell.name} {kind} from {related} to {output} "
                                        f"is {value:g} ns at the stated point, not a delay")

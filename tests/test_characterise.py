@@ -133,28 +133,9 @@ def test_integral_interpolates_its_ends():
         measure.integral(times, values, 2.0, 2.0)
 
 
-# the slowest side state
+# every side state
 
-def test_slowest_side_state_in_either_order():
-    assert measure.slowest({"B&!C": [1.0, 2.0, 3.0], "!B&C": [1.0, 2.0, 3.5]}) == "!B&C"
-    assert measure.slowest({"!B&C": [1.0, 2.0, 3.5], "B&!C": [1.0, 2.0, 3.0]}) == "!B&C"
-    assert measure.slowest({"B&!C": [1.1, 2.0, 3.0], "!B&C": [1.0, 2.0, 3.0]}) == "B&!C"
-    assert measure.slowest({"!B&C": [1.0, 2.0, 3.0], "B&!C": [1.1, 2.0, 3.0]}) == "B&!C"
-
-
-@pytest.mark.parametrize("candidates", [
-    {},
-    {"B": []},
-    {"B": [1.0, 2.0], "!B": [1.0]},
-    {"B": [1.0, math.inf], "!B": [1.0, 2.0]},
-])
-def test_slowest_without_usable_delays_fails(candidates):
-    with pytest.raises(measure.MeasureError):
-        measure.slowest(candidates)
-
-
-@pytest.mark.parametrize("slow", [0, 1])
-def test_arc_task_runs_the_grid_from_the_slowest_side_state(monkeypatch, tmp_path, slow):
+def test_arc_task_runs_the_grid_from_its_side_states_settled_voltages(monkeypatch, tmp_path):
     cell = th("th23")
     arc = characterise.Arc("A", True, True)
     candidates = characterise.arcs(cell)[arc]
@@ -166,18 +147,50 @@ def test_arc_task_runs_the_grid_from_the_slowest_side_state(monkeypatch, tmp_pat
         return [{} for _ in stimuli]
 
     def timing_point(cell, corner, arc, stimulus, wave):
-        delay = 2e-10 if stimulus.before == candidates[slow].values else 1e-10
-        return delay, 5e-11, 1e-15
+        return 1e-10, 5e-11, 1e-15
 
     monkeypatch.setattr(characterise, "simulate", simulate)
     monkeypatch.setattr(characterise, "timing_point", timing_point)
     settled = {state: ((f"xcell.n{number}", 0.5),) for number, state in enumerate(candidates)}
-    chosen, screened, figures = characterise.arc_task(cell, CASES / "rc.spice", TT, tmp_path, arc, candidates,
-                                                      [(0, 0), (1, 1)], settled)
-    assert chosen == candidates[slow]
-    assert len(runs) == 2 and len(runs[0]) == 2 * len(characterise.SCREEN)
-    assert all(stimulus.settled == settled[chosen] and stimulus.before == chosen.values for stimulus in runs[1])
-    assert len(figures) == 2
+    for state in candidates:
+        figures = characterise.arc_task(cell, CASES / "rc.spice", TT, tmp_path, arc, state, [(0, 0), (1, 1)],
+                                        settled)
+        assert len(figures) == 2
+        assert all(stimulus.settled == settled[state] and stimulus.before == state.values
+                   for stimulus in runs[-1])
+    assert len(runs) == 2
+
+
+def test_arc_task_without_settled_voltages_fails(tmp_path):
+    cell = th("th23")
+    arc = characterise.Arc("A", True, True)
+    state = characterise.arcs(cell)[arc][0]
+    with pytest.raises(characterise.CharacteriseError, match="no settled voltages"):
+        characterise.arc_task(cell, CASES / "rc.spice", TT, tmp_path, arc, state, [(0, 0)], {})
+
+
+def test_assemble_gives_each_side_state_its_own_arc_and_figures(tmp_path):
+    cell = th("th23")
+    job = characterise.Job.__new__(characterise.Job)
+    job.cell, job.netlist, job.corner, job.folder = cell, CASES / "rc.spice", TT, tmp_path
+    job.points = characterise.grid_points()
+    job.arcs = characterise.arcs(cell)
+    expected, outcomes = {}, {}
+    for number, (arc, state) in enumerate((arc, state) for arc, states in job.arcs.items() for state in states):
+        delay = (number + 1) * 1e-11
+        when = characterise.condition(cell, state.values, skip=arc.pin)
+        expected[(arc.pin, arc.input_rising, when)] = delay * 1e9
+        outcomes[("arc", arc, state)] = [(delay, delay / 2, 1e-15)] * len(job.points)
+    outcomes[("capacitance",)] = [(pin, rising, state, 1e-15)
+                                  for pin, rising, state in characterise.capacitance_cases(cell)]
+    outcomes[("leakage",)] = [(state, {"VDD": 1e-10}, ()) for state in characterise.states(cell)]
+    results = job.assemble(outcomes)
+    found = {(arc["pin"], arc["input"] == "rise", arc["when"]): arc for arc in results["arcs"]}
+    assert len(found) == len(results["arcs"]) == len(expected) == 9
+    for key, delay in expected.items():
+        assert found[key]["delay_ns"][0][0] == pytest.approx(delay)
+        assert found[key]["transition_ns"][4][4] == pytest.approx(delay / 2)
+    assert found[("C", True, "A&!B")]["state"] == "A&!B&!C&!Z"
 
 
 # arcs, states and conditions
@@ -213,13 +226,13 @@ def test_inverter_arcs_switch_the_other_way_and_have_no_when():
     found = characterise.arcs(cell)
     assert {(arc.input_rising, arc.output_rising) for arc in found} == {(True, False), (False, True)}
     for arc, states in found.items():
-        assert characterise._arc_when(cell, arc, states[0], len(states)) is None
+        assert characterise.arc_when(cell, arc, states[0], len(states)) is None
 
 
 def test_threshold_arcs_always_have_a_when():
     cell = th("th22")
     for arc, states in characterise.arcs(cell).items():
-        assert characterise._arc_when(cell, arc, states[0], len(states)) in ("A", "!A", "B", "!B")
+        assert characterise.arc_when(cell, arc, states[0], len(states)) in ("A", "!A", "B", "!B")
 
 
 def test_held_states_name_the_output():

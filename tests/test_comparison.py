@@ -25,8 +25,8 @@ def table(value, filler=1.0):
     return rows
 
 
-def arc(pin, edge, output, delay, energy=0.01):
-    return {"pin": pin, "input": edge, "output": output, "when": None,
+def arc(pin, edge, output, delay, energy=0.01, when=None):
+    return {"pin": pin, "input": edge, "output": output, "when": when,
             "delay_ns": table(delay), "transition_ns": table(0.1), "energy_pj": table(energy)}
 
 
@@ -147,14 +147,29 @@ def test_the_pin_with_the_greater_energy_is_picked_in_either_order(first, second
     assert found.energy == pytest.approx((max(first, second) + 0.01) * 1e3)
 
 
-@pytest.mark.parametrize("arcs, count", [
-    ([arc("A", "rise", "rise", 0.2), arc("B", "rise", "rise", 0.2), arc("B", "fall", "fall", 0.2)], 0),
-    ([arc("A", "rise", "rise", 0.2), arc("A", "fall", "rise", 0.2), arc("A", "fall", "fall", 0.2),
-      arc("B", "rise", "rise", 0.2), arc("B", "fall", "fall", 0.2)], 2),
-])
-def test_a_pin_without_exactly_one_arc_of_each_edge_fails(arcs, count):
-    with pytest.raises(comparison.ComparisonError, match=f"{count} arcs from A"):
+def test_a_pin_without_an_arc_of_each_edge_fails():
+    arcs = [arc("A", "rise", "rise", 0.2), arc("B", "rise", "rise", 0.2), arc("B", "fall", "fall", 0.2)]
+    with pytest.raises(comparison.ComparisonError, match="no arc from A with a fall output"):
         comparison.cycle_energies(results(arcs))
+
+
+@pytest.mark.parametrize("first, second", [(0.021, 0.015), (0.015, 0.021)])
+def test_a_pin_with_two_side_states_takes_the_greater_arc_in_either_order(first, second):
+    data = results([arc("A", "rise", "rise", 0.2, first, "B"), arc("A", "rise", "rise", 0.2, second, "!B"),
+                    arc("A", "fall", "fall", 0.2, 0.01), arc("B", "rise", "rise", 0.2, 0.01),
+                    arc("B", "fall", "fall", 0.2, 0.01)])
+    assert comparison.cycle_energies(data)["A"] == pytest.approx(31.0)
+
+
+@pytest.mark.parametrize("extra, message", [
+    (arc("A", "fall", "rise", 0.2, 0.05, "!B"), "start on both input edges"),
+    (arc("A", "rise", "rise", 0.2, 0.05), "have the same when"),
+])
+def test_a_pin_with_garbled_side_state_arcs_fails(extra, message):
+    data = results()
+    data["arcs"].append(extra)
+    with pytest.raises(comparison.ComparisonError, match=message):
+        comparison.cycle_energies(data)
 
 
 def test_leakage_is_the_mean_over_the_states():

@@ -99,7 +99,7 @@ def test_kit_delay_check_sees_swapped_edges(and2, kit):
 
 def test_kit_delay_of_a_missing_arc_fails(and2, kit):
     results = dict(and2, arcs=[arc for arc in and2["arcs"] if arc["output"] != "fall"])
-    with pytest.raises(comparison.ComparisonError, match="0 arcs from A with a fall output"):
+    with pytest.raises(comparison.ComparisonError, match="no arc from A with a fall output"):
         delay_pairs(results, kit)
 
 

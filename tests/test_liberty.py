@@ -21,10 +21,11 @@ def results(cell, corner=TT):
     """Results as the characteriser writes them, with made-up figures."""
     arcs = []
     for arc, states in characterise.arcs(cell).items():
-        arcs.append({"pin": arc.pin, "input": "rise" if arc.input_rising else "fall",
-                     "output": "rise" if arc.output_rising else "fall",
-                     "when": characterise._arc_when(cell, arc, states[0], len(states)),
-                     "delay_ns": full(0.1), "transition_ns": full(0.05), "energy_pj": full(0.002)})
+        for state in states:
+            arcs.append({"pin": arc.pin, "input": "rise" if arc.input_rising else "fall",
+                         "output": "rise" if arc.output_rising else "fall",
+                         "when": characterise.arc_when(cell, arc, state, len(states)),
+                         "delay_ns": full(0.1), "transition_ns": full(0.05), "energy_pj": full(0.002)})
     leakage = []
     for state in characterise.states(cell):
         z = state.z if characterise.held(cell, state.values) else None
@@ -194,3 +195,28 @@ def test_a_threshold_arc_without_when_fails(tmp_path):
     cells = [library.cell("fc_th22_1")]
     with pytest.raises(liberty.LibertyError, match="has no when"):
         liberty.corner_text(TT, written(tmp_path, cells, bare), ROOT / "lef" / "flightcells.lef", cells)
+
+
+def test_each_side_state_is_an_arc_with_its_own_when(tmp_path):
+    cells = [library.cell("fc_th23_1")]
+    text = liberty.corner_text(TT, written(tmp_path, cells), ROOT / "lef" / "flightcells.lef", cells)
+    whens = [line.split('"')[1] for line in text.splitlines() if line.strip().startswith("when :")]
+    for when in ("B&!C", "!B&C", "!B&!C", "A&!B", "!A&B", "!A&!B"):
+        assert when in whens
+    assert text.count('related_pin : "A";') == 2 * 3
+
+
+def test_results_short_of_one_side_state_fail(tmp_path):
+    def drop(cell, found):
+        found["arcs"] = [arc for arc in found["arcs"] if not (arc["pin"] == "C" and arc["when"] == "A&!B")]
+    cells = [library.cell("fc_th23_1")]
+    with pytest.raises(liberty.LibertyError, match="no arc C rise to rise when A&!B"):
+        liberty.corner_text(TT, written(tmp_path, cells, drop), ROOT / "lef" / "flightcells.lef", cells)
+
+
+def test_results_with_a_side_state_twice_fail(tmp_path):
+    def twice(cell, found):
+        found["arcs"].append(copy.deepcopy(found["arcs"][0]))
+    cells = [library.cell("fc_th23_1")]
+    with pytest.raises(liberty.LibertyError, match="twice"):
+        liberty.corner_text(TT, written(tmp_path, cells, twice), ROOT / "lef" / "flightcells.lef", cells)

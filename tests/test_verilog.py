@@ -359,3 +359,28 @@ def test_written_unit_weight_names_the_same_gate():
     cell = threshold_gate("th23w2", "proposed")
     explicit = type(cell)("fc_odd_1", "threshold", cell.inputs, ("Z",), cell.threshold, {"A": 2, "B": 1})
     assert verilog.gate_name(explicit) == "th23w2"
+
+
+def th23_with_second_a_arc(tmp_path, stated, before):
+    """The typical case with a second A timing group of fc_th23_1, when B&!C, whose cell_rise at the
+    stated point is `stated` ns, placed before or after the first."""
+    text = TYPICAL.read_text()
+    cell = text.index("cell (fc_th23_1)")
+    start = text.index("      timing () {\n        related_pin : \"A\";", cell)
+    end = text.index("      }\n", text.index("rise_transition", start)) + len("      }\n")
+    end = text.index("      }\n", end) + len("      }\n")
+    group = text[start:end]
+    assert group.count('"!B&C"') == 2 and group.count("0.10920") == 1
+    other = group.replace('"!B&C"', '"B&!C"').replace("0.10920", f"{stated:.5f}")
+    both = other + group if before else group + other
+    path = tmp_path / "second.lib"
+    path.write_text(text[:start] + both + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("before", [False, True])
+@pytest.mark.parametrize("stated", [0.15, 0.05])
+def test_the_greatest_of_a_pins_side_state_arcs_is_its_delay(tmp_path, stated, before):
+    found = dict((related, rise) for related, _, rise, _ in typical_case(th23_with_second_a_arc(
+        tmp_path, stated, before))["fc_th23_1"])
+    assert found["A"] == pytest.approx(max(stated, 0.1092))

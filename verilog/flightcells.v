@@ -433,7 +433,7 @@ module fc_th23_1 (A, B, C, Z);
     specify
         (A => Z) = (0.2477, 0.4537);
         (B => Z) = (0.2368, 0.4433);
-        (C => Z) = (0.2344, 0.4538);
+        (C => Z) = (0.2417, 0.4538);
     endspecify
 endmodule
 `endcelldefine

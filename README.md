@@ -11,11 +11,13 @@ On a fresh machine, from the top of the repository:
     make
     make test
 
-`make` draws every listed cell from the rule table, extracts it with `signoff extract`, characterises it at tt and ss, and writes its views (GDS, LEF, Liberty, Verilog, datasheets) and the routed sampler block under `build/`. `make test` runs pytest on the product code and the ngspice cases, and then the sign-off in three configurations. `signoff/flightcells.toml` judges the whole library at tt and ss, with its spec benches and planted faults. `signoff/sequences.toml` runs the logic check on every DATA/NULL sequence of each threshold gate, and `signoff/margins.toml` runs the spec benches at sf (-40 C and 125 C) and fs.
+`make` draws every listed cell from the rule table, extracts it with `signoff extract`, characterises it at tt and ss, and writes its views (GDS, LEF, Liberty, Verilog, datasheets) and the routed sampler block under `build/`. `make test` runs pytest on the product code and the ngspice cases, the side-state check of the committed Liberty, and then the sign-off in three configurations. `signoff/flightcells.toml` judges the whole library at tt and ss, with its spec benches and planted faults. `signoff/sequences.toml` runs the logic check on every DATA/NULL sequence of each threshold gate, and `signoff/margins.toml` runs the spec benches at sf (-40 C and 125 C) and fs.
 
 ## Working on the cells
 
 The schematics in `cdl/` hold every device size and pin direction, and the layout scripts, the LEF writer and the sizing sweeps read them. After a change to a cell, `make views` copies the rebuilt LEF, Liberty, Verilog, datasheets, sampler netlist and generated sign-off entries over the committed ones, which the sign-off compares with fresh builds. A new cell lands in one pass, once it is in `flightcells/library.py` and the `[library]` list of `signoff/flightcells.toml`. `make lib` characterises the cells alone, and `make block` places and routes the sampler. `.venv/bin/python sizing/th22.py` (and `th23.py`, `th34w2.py`) reruns the sizing sweeps, and `make bands` prints the band table of the drawn template.
+
+The Liberty has one timing arc for each side state in which an input switches the output, and the arc's `when` names that state. STA takes the greatest of an input's arcs for each output edge. `make sidestates` checks that greatest value against every side state, run on the extracted netlist from its settled held state at every grid point at tt and ss. The slowest delay and the slowest transition must lie within 5% or 2 ps of it, and the failures and a count go to `build/sidestates/report.txt`.
 
 ## Tools
 
