@@ -381,8 +381,9 @@ group, leakage state and capacitance of the old Liberty is unchanged.
 =====  ========  ==============================================  ==============================================
 No.    Severity  Finding                                         Outcome
 =====  ========  ==============================================  ==============================================
-R1     minor     The runtime page had no figure for the new      Fixed. The page gives both on 8 and 2 cores.
-                 check, and the characterisation grew.
+R1     minor     The runtime page had no figure for the new      Fixed. The page gives both on 8 and 2 cores,
+                 check, and the characterisation grew, and the   and the check runs every cell and corner in
+                 check ran one cell at a time.                   one pool of workers.
 R2     minor     The ngspice case on the one-arc Liberty         Fixed. It asserts the transition too.
                  asserted the delay only.
 R3     minor     The greatest of two tables was not tested for   Fixed, in both orders, for delay and

@@ -74,11 +74,13 @@ Side-state check
 
 The Liberty has one arc for each side state, and ``make sidestates`` runs every
 one of them again at all 25 grid points at tt and ss, 3,800 points for the
-seven cells with inputs. On 2026-12-20 it took 128 s on 8 cores (612 s of CPU)
-and 351 s on 2 (``taskset -c 0,1``), with a load average near 2 from other
-jobs. The characterisation itself, now one deck for each arc, side state and
-corner, took 95 s on 8 cores in a ``make lib`` run of the same day, against
-106 s with the three-point ranking of side states that it replaced.
+seven cells with inputs, all cells and corners in one pool of workers. On
+2026-12-20, on the Liberty of commit ``1d1a8d7``, it took 88 s on 8 cores
+(629 s of CPU) and 225 s on 2 (``taskset -c 0,1``), with a load average of 2
+to 5 from other jobs. The characterisation itself, now one deck for each arc,
+side state and corner, took 95 s on 8 cores in a ``make lib`` run of the same
+day, against 106 s with the three-point ranking of side states that it
+replaced.
 
 Spec benches
 ------------

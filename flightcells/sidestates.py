@@ -79,11 +79,7 @@ def slowest(figures):
     figures = list(figures)
     if not figures:
         raise SideStateError("no side state to compare")
-    found = figures[0]
-    for figure in figures[1:]:
-        if figure.value > found.value:
-            found = figure
-    return found
+    return max(figures, key=lambda figure: figure.value)
 
 
 def table_value(view, output, related, kind, edge, transition_ns, load_pf):
@@ -97,31 +93,38 @@ def table_value(view, output, related, kind, edge, transition_ns, load_pf):
 
 # runs
 
-def cases(cell):
-    """Every arc with every side state in which its pin makes its output edge."""
-    return [(arc, state) for arc, states in characterise.arcs(cell).items() for state in states]
+def run(cells, corners, netlists, folder, points, count=None):
+    """Delay and transition (s) of every side state at every point, by (corner, cell), then (arc, state).
 
-
-def run_cell(cell, netlist, corner, folder, points, count=None):
-    """Delay and transition (s) of every side state at every point, keyed by (arc, state)."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SideStateError(f"no extracted netlist {netlist}")
-    held = characterise.leakage_task(cell, netlist, corner, Path(folder) / "held")
-    settled = {state: voltages for state, _, voltages in held}
-    tasks = {}
-    for number, (arc, state) in enumerate(cases(cell)):
-        if state not in settled:
-            raise SideStateError(f"{cell.name}: no settled voltages of "
-                                 f"{characterise.condition(cell, state.values, z=state.z)}")
-        tasks[(arc, state)] = (lambda arc=arc, state=state, number=number: characterise.arc_tables(
-            cell, netlist, corner, Path(folder) / f"case{number}", arc, state, points, settled[state]))
-    outcomes = ngspice.parallel(tasks, count)
-    failed = [f"{arc.name} from {characterise.condition(cell, state.values)}: {outcome}"
-              for (arc, state), outcome in outcomes.items() if isinstance(outcome, Exception)]
+    The characteriser's own jobs give the runs: held states first, then one
+    task for each arc and side state, all cells and corners in one pool.
+    """
+    jobs = {}
+    for corner in corners:
+        for cell in cells:
+            netlist = Path(netlists) / f"{cell.name}.spice"
+            if not netlist.is_file():
+                raise SideStateError(f"no extracted netlist {netlist}")
+            jobs[(corner.name, cell.name)] = characterise.Job(cell, netlist, corner,
+                                                              Path(folder) / corner.name / cell.name, points)
+    first = {(key, task): run for key, job in jobs.items() for task, run in job.first_tasks().items()}
+    held = ngspice.parallel(first, count)
+    later = {}
+    for key, job in jobs.items():
+        mine = {task: outcome for (owner, task), outcome in held.items() if owner == key}
+        tasks = job.tasks(mine)
+        if tasks is None:
+            raise SideStateError(f"{' '.join(key)}: the held states failed: {mine[('leakage',)]}")
+        later.update({(key, task): run for task, run in tasks.items() if task[0] == "arc"})
+    outcomes = ngspice.parallel(later, count)
+    failed = [f"{' '.join(key)} {task[1].name} from {characterise.condition(jobs[key].cell, task[2].values)}: "
+              f"{outcome}" for (key, task), outcome in outcomes.items() if isinstance(outcome, Exception)]
     if failed:
-        raise SideStateError(f"{cell.name} at {corner.name}: " + "; ".join(failed))
-    return outcomes
+        raise SideStateError("; ".join(failed))
+    found = {key: {} for key in jobs}
+    for (key, task), outcome in outcomes.items():
+        found[key][(task[1], task[2])] = outcome
+    return found
 
 
 def judge(cell, corner, view, points, outcomes):
@@ -155,24 +158,21 @@ def check(cells, corners, netlists, folder, liberties=None, points=None, count=N
     silent = [cell.name for cell in cells if not cell.inputs]
     if silent or not cells:
         raise SideStateError(f"no arc to check in {', '.join(silent) or 'an empty cell list'}")
-    found = []
+    views = {}
     for corner in corners:
         path = Path((liberties or {}).get(corner.name) or ROOT / corner.lib)
         if not path.is_file():
             raise SideStateError(f"no Liberty file {path} for corner {corner.name}")
         try:
             source = liberty_read.Library(path)
+            for cell in cells:
+                views[(corner.name, cell.name)] = source.cell(cell.name)
         except liberty_read.LibertyError as error:
             raise SideStateError(str(error)) from None
-        for cell in cells:
-            try:
-                view = source.cell(cell.name)
-            except liberty_read.LibertyError as error:
-                raise SideStateError(str(error)) from None
-            outcomes = run_cell(cell, Path(netlists) / f"{cell.name}.spice", corner,
-                                Path(folder) / corner.name / cell.name, points, count)
-            found += judge(cell, corner, view, points, outcomes)
-    return found
+    outcomes = run(cells, corners, netlists, folder, points, count)
+    return [point for corner in corners for cell in cells
+            for point in judge(cell, corner, views[(corner.name, cell.name)], points,
+                               outcomes[(corner.name, cell.name)])]
 
 
 def report(points):

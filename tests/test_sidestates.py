@@ -85,7 +85,8 @@ def test_a_pin_without_the_table_fails():
 def fake_outcomes(cell, values):
     """Outcomes of every side state at one point, with delay and transition from values[(pin, state's when)]."""
     found = {}
-    for arc, state in sidestates.cases(cell):
+    every = [(arc, state) for arc, states in characterise.arcs(cell).items() for state in states]
+    for arc, state in every:
         when = characterise.condition(cell, state.values, skip=arc.pin)
         delay, transition = values.get((arc.pin, when), (0.1e-9, 0.05e-9))
         found[(arc, state)] = [(delay, transition, 1e-15)]
@@ -161,10 +162,16 @@ def test_a_failed_run_fails(tmp_path, monkeypatch):
     def broken(*args):
         raise ngspice.SpiceError("ngspice exited with 1")
     monkeypatch.setattr(characterise, "arc_tables", broken)
-    netlist = tmp_path / "fc_th23_1.spice"
-    netlist.write_text("* stand-in\n")
     with pytest.raises(sidestates.SideStateError, match="ngspice exited with 1"):
-        sidestates.run_cell(TH23, netlist, tt, tmp_path, [(0, 0)], count=1)
+        sidestates.run([TH23], [tt], EXTRACTED, tmp_path, [(0, 0)], count=1)
+
+
+def test_failed_held_states_fail(tmp_path, monkeypatch):
+    def broken(*args):
+        raise ngspice.SpiceError("ngspice exited with 1")
+    monkeypatch.setattr(characterise, "leakage_task", broken)
+    with pytest.raises(sidestates.SideStateError, match="the held states failed"):
+        sidestates.run([TH23], [grid.corner("tt")], EXTRACTED, tmp_path, [(0, 0)], count=1)
 
 
 # the fault that the check was written for, on the extracted netlist
