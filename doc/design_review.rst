@@ -369,8 +369,10 @@ Review of one timing arc per side state
 The architecture gave each timing arc the ``when`` of its slowest side state,
 and the characteriser ranked the side states by the sum of their delays at
 three grid points. STA applies an arc whatever its ``when``, so a side state
-that was slower at other points had no table (``fc_th23_1`` C to Z rise with A
-high and B low, up to 14% slower). The characteriser now writes one arc for
+that was slower at other points had no table. In the side-state check of
+2026-12-20 on the Liberty of commit ``d14bdc9``, ``fc_th23_1`` C to Z rise with
+A high and B low was up to 14% slower than its table (93.5 against 81.8 ps at
+tt, 18.6 ps and 1 fF). The characteriser now writes one arc for
 each side state, and ``make sidestates`` holds the greatest table of each input
 and output edge against every side state. A review given only the requirements
 and the change read the diff, ran the unit tests of the touched files and
